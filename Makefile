@@ -1,0 +1,51 @@
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+PYTHON ?= python3
+
+.PHONY: all netlists table test loop check plots clean
+
+all: netlists table
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	PDK=ihp-sg13g2 xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o $(@D) $< > $(@D)/$*.log 2>&1
+	@test -s $@ || { cat $(@D)/$*.log; echo "no netlist for $*"; exit 1; }
+
+# FILL TABLE
+table: build/rtl/fill_table.csv
+
+build/rtl/fill_table.csv: rtl/rawpi_fill.sv tools/fill_table.py
+	$(PYTHON) tools/fill_table.py $@
+
+# TESTS
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# TRANSISTOR LOOP AT THE TYPICAL CORNER
+loop: all
+	signoff sim signoff/rawpi.toml loop --corner typ --at fin=3e9
+
+# WHAT CI RUNS
+check:
+	.ci/run
+
+# PLOTS
+plots: doc/tuning_curves.png doc/lock_transient.png
+
+doc/tuning_curves.png: all tools/plot_tuning.py
+	for corner in typ slow fast; do \
+		signoff sim signoff/rawpi.toml line --corner $$corner --samples 0 --out build/plots/line_$$corner || exit 1; \
+	done
+	$(PYTHON) tools/plot_tuning.py build/plots/line_typ/spec/line/typ build/plots/line_slow/spec/line/slow \
+		build/plots/line_fast/spec/line/fast $@
+
+doc/lock_transient.png: all tools/plot_lock.py
+	signoff sim signoff/rawpi.toml loop --corner typ --at fin=3e9 --out build/plots/loop
+	$(PYTHON) tools/plot_lock.py build/plots/loop/spec/loop/typ*/phase_error.csv $@
+
+clean:
+	rm -rf build spec

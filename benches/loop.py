@@ -1,0 +1,299 @@
+import csv
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rawpi import lineset, measure, spice  # noqa: E402
+
+RELEASE_OFFSET = -30e-12     # s of half-period delay, line short
+CLOCK_SWING = 0.4           # V peak to peak per side at the source, before 50 ohm
+CLOCK_COMMON = 1.0
+SMOOTH_EDGE = 30e-12
+ENABLE_PERIODS = 60           # 20 ns at 3 GHz: the line delay drifts while its varactor bias settles after the clock starts
+PERIODS = 250                # 83 ns at 3 GHz
+HOLD_PERIODS = 90            # the last 30 ns at 3 GHz must hold still
+LOCK_TOLERANCE = 1.5e-12
+TARGET_STEPS = 4
+RIPPLE_HZ = 10e6
+# The kit's npn13G2 thermal node can turn NaN at an unlucky time step and stop a
+# run. Such a run is repeated with a slightly smaller maximum step.
+STEP_SCALES = (1.0, 0.93, 0.87)
+TABLE = ROOT / "build" / "rtl" / "fill_table.csv"
+
+
+def environment():
+    env = os.environ
+    try:
+        return {
+            "folder": Path(env["SIGNOFF_DIR"]),
+            "header": env["SIGNOFF_HEADER"],
+            "netlist": env["SIGNOFF_NETLIST"],
+            "fin": float(env.get("SIGNOFF_FIN", "3e9")),
+            "ripple": float(env.get("SIGNOFF_RIPPLE_MV", "0")) * 1e-3,
+            "vdd": float(env["SIGNOFF_VDD"]),
+            "vddl": float(env["SIGNOFF_VDDL"]),
+        }
+    except KeyError as missing:
+        raise SystemExit(f"loop bench needs {missing} from signoff")
+
+
+def cell_bits(code, mode=0):
+    """Selects and cell bits of one code from the fill decoder's table."""
+    if not TABLE.is_file():
+        raise SystemExit(f"no fill table {TABLE}: run make table")
+    lines = [line for line in TABLE.read_text().splitlines() if not line.startswith("#")]
+    for row in csv.DictReader(lines):
+        if int(row["mode"]) == mode and int(row["code"]) == code:
+            sel_a, sel_b = int(row["sel_a"]), int(row["sel_b"])
+            cells = [int(row[f"cell{i}"]) for i in range(16)]
+            return sel_a, sel_b, cells
+    raise SystemExit(f"code {code} mode {mode} not in {TABLE}")
+
+
+# RELEASE POINT
+
+def release_point(setter):
+    """Band and vctrl with the line RELEASE_OFFSET off half a period.
+
+    The band is the sequencer's choice, or the next shorter one while that
+    leaves less than RELEASE_OFFSET of range above the lock point, so the
+    release point lies inside the window.
+    """
+    low, preset = setter.window
+    band, at_preset = setter.pick_band(preset)
+    while at_preset > RELEASE_OFFSET:
+        if band == 0:
+            raise SystemExit("band 0 cannot start the line far enough short at the preset")
+        band -= 1
+        at_preset = setter.measure(band, preset)
+
+    # false position on the residual's distance from the offset, which falls as vctrl rises
+    a, fa = low, setter.measure(band, low) - RELEASE_OFFSET
+    b, fb = preset, at_preset - RELEASE_OFFSET
+    if fa <= 0:
+        raise SystemExit(f"band {band} is already short at {low:.3f} V")
+    for _ in range(TARGET_STEPS):
+        c = b - fb * (b - a) / (fb - fa)
+        fc = setter.measure(band, c) - RELEASE_OFFSET
+        if fc > 0:
+            a, fa = c, fc
+        else:
+            b, fb = c, fc
+    best = (a, fa) if abs(fa) < abs(fb) else (b, fb)
+    return band, best[0], best[1] + RELEASE_OFFSET
+
+
+# DECKS
+
+def edge_time(periods, period):
+    """A control edge placed between clock edges.
+
+    An edge that falls within femtoseconds of a clock breakpoint drives the
+    time step to 1e-23 s, where the kit's npn13G2 thermal node turns NaN and
+    the run stops, so every control edge sits a third of a period off the grid.
+    """
+    return (periods + 0.37) * period
+
+
+def smooth_step(start, level, rise=SMOOTH_EDGE):
+    """A B-source expression stepping from 0 to level around start.
+
+    Sources in these runs carry no breakpoints, because a breakpoint that cuts
+    the time step near 1e-23 s turns the kit's npn13G2 thermal node to NaN.
+    """
+    return f"v = {level} * 0.5 * (1 + tanh((time - {start:.5e}) / {rise:.3e}))"
+
+
+def clock_lines(fin):
+    """Forwarded clock through 50 ohm: a sine with a third harmonic for steeper edges.
+
+    It starts at a peak, where its slope is zero, so the run can start from rest.
+    """
+    amplitude = CLOCK_SWING / 2 / (1 - 1 / 9)
+    wave = (f"{amplitude:.4f} * (cos(2 * pi * {fin:.6e} * time) "
+            f"- cos(6 * pi * {fin:.6e} * time) / 9)")
+    return "\n".join([
+        f"bclkp srcp 0 v = {CLOCK_COMMON} + {wave}",
+        f"bclkn srcn 0 v = {CLOCK_COMMON} - {wave}",
+        "rsrcp srcp clkp 50",
+        "rsrcn srcn clkn 50",
+    ])
+
+
+def top_deck(env, band, control, sources, initial="", code=0):
+    fin = env["fin"]
+    sel_a, sel_b, cells = cell_bits(code)
+    logic = {
+        "band0": band & 1, "band1": (band >> 1) & 1, "band2": (band >> 2) & 1,
+        "sela0": sel_a & 1, "sela1": (sel_a >> 1) & 1, "selb0": sel_b & 1, "selb1": (sel_b >> 1) & 1,
+    }
+    logic.update({f"cell{i}": bit for i, bit in enumerate(cells)})
+    static = "\n".join(f"vl_{name} {name} 0 {{vddl * {value}}}" for name, value in logic.items())
+    cells_ports = " ".join(f"cell{i}" for i in range(16))
+
+    return f"""* rawpi transistor loop at {fin:.6g} Hz, band {band}
+.include {env['header']}
+.include {env['netlist']}
+.include {ROOT / 'spice' / 'line.spice'}
+.include {ROOT / 'spice' / 'loop.spice'}
+.include {ROOT / 'spice' / 'rawpi.spice'}
+
+* SUPPLIES AND CONTROLS
+{sources}
+
+* FORWARDED CLOCK
+{clock_lines(fin)}
+
+* LOGIC OUTPUTS
+* The control logic is not built yet, so its outputs are held by the testbench.
+{static}
+
+xtop clkp clkn iref rst_n cp_en preset band0 band1 band2 sela0 sela1 selb0 selb1
++ {cells_ports}
++ sclkp sclkn clk_logic samp1 samp2 samp3 samp4 vmon_hi vmon_lo vctrl vdda vddl 0 rawpi
+
+* SAMPLERS' LOAD
+* 300 um wire as a pi of 25 fF, 30 ohm, 25 fF per side, then 120 fF of sampler input
+cwnp sclkp 0 25f
+rwp sclkp loadp 30
+cwfp loadp 0 25f
+clp loadp 0 120f
+cwnn sclkn 0 25f
+rwn sclkn loadn 30
+cwfn loadn 0 25f
+cln loadn 0 120f
+
+{initial}
+* The shunt keeps the operating point search from running the HBT thermal nodes to NaN.
+.option method=trap xmu=0.4 klu rshunt=1e8
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{control}
+.endc
+.end
+"""
+
+
+def release_deck(env, band, vstart, step_scale=1.0):
+    """The loop released from its operating point with vctrl at the release point."""
+    period = 1.0 / env["fin"]
+    supply = "dc {vdd}"
+    if env["ripple"] > 0:
+        supply = f"dc {{vdd}} sin({{vdd}} {env['ripple']:.4f} {RIPPLE_HZ:.4g})"
+    sources = "\n".join([
+        f"vsupply vdda 0 {supply}",
+        "iref vdda iref dc 100u",
+        "vlogic vddl 0 dc {vddl}",
+        "vl_preset preset 0 0",
+        f"bl_cp_en cp_en 0 {smooth_step(edge_time(ENABLE_PERIODS, period), '{vddl}')}",
+        "vl_rst_n rst_n 0 {vddl}",
+    ])
+    step = period / 50 * step_scale
+    control = "\n".join([
+        f"tran {step:.4e} {PERIODS * period:.6e} 0 {step:.4e}",
+        "let ref = v(xtop.xloop.refp)-v(xtop.xloop.refn)",
+        "let fb = v(xtop.xloop.fbp)-v(xtop.xloop.fbn)",
+        "let sclk = v(sclkp)-v(sclkn)",
+        "let clk = v(clkp)-v(clkn)",
+        "let idda = i(vsupply)",
+        "let iddl = i(vlogic)",
+        "wrdata loop.dat ref fb sclk clk vctrl clk_logic idda iddl",
+    ])
+    return top_deck(env, band, control, sources, initial=f".ic v(vctrl)={vstart:.6f}")
+
+
+# MEASUREMENT
+
+def phase_errors(wave):
+    """Inverted S4's rise less the nearest C0 rise, one value a period."""
+    t = wave["time"]
+    reference = measure.crossings(t, wave["ref"], 0.0, "rise")
+    feedback = measure.crossings(t, wave["fb"], 0.0, "rise")
+    if len(reference) < 10 or len(feedback) < 10:
+        raise SystemExit("the loop run has too few reference or feedback edges")
+    return measure.phase_errors(reference, feedback)
+
+
+def release_error(times, errors, period):
+    """Mean phase error over the settled periods just before the pump is enabled."""
+    enable = edge_time(ENABLE_PERIODS, period)
+    before = errors[(times > enable - 5 * period) & (times < enable)]
+    if len(before) < 3:
+        raise SystemExit("too few periods before the pump is enabled")
+    return float(np.mean(before))
+
+
+def report(env, wave, cpu):
+    period = 1.0 / env["fin"]
+    t = wave["time"]
+    times, errors = phase_errors(wave)
+    hold = HOLD_PERIODS
+    settled = measure.lock_settled(times, errors, LOCK_TOLERANCE, hold)
+    static = float(np.mean(errors[-hold:]))
+    locked = int(settled and abs(static) < period / 16)
+
+    start = t[-1] - hold * period
+    power = measure.average_power_mw(t, [(wave["idda"], env["vdd"]), (wave["iddl"], env["vddl"])],
+                                     start=start)
+    logic_period = measure.mean_period(t, wave["clk_logic"], env["vddl"] / 2, start=20e-9)
+    ratio = logic_period * env["fin"]
+
+    figures = {
+        "locked": locked,
+        "static_phase_error_ps": static * 1e12,
+        "power_mw": power,
+        "divide_ratio": ratio,
+        "release_error_ps": release_error(times, errors, period) * 1e12,
+    }
+    if env["ripple"] > 0:
+        clock = measure.crossings(t, wave["clk"], 0.0, "rise")
+        sampling = measure.crossings(t, wave["sclk"], 0.0, "rise")
+        skew = measure.phase_errors(clock, sampling[sampling > start])[1]
+        drift = np.mod(skew - skew[0] + period / 2, period) - period / 2
+        figures["ripple_jitter_pp_ps"] = float(np.ptp(drift)) * 1e12
+
+    with open(env["folder"] / "phase_error.csv", "w") as out:
+        out.write("time_s,error_s,vctrl_v\n")
+        vctrl = np.interp(times, t, wave["vctrl"])
+        for time, error, control in zip(times, errors, vctrl):
+            out.write(f"{time:.6e},{error:.6e},{control:.6f}\n")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+def main():
+    env = environment()
+    folder = env["folder"]
+    start = lineset.child_cpu_seconds()
+
+    # RELEASE POINT FROM THE LINE
+    setter = lineset.LineSetter(folder / "lineset", env["header"], env["netlist"], env["fin"])
+    setter.levels()
+    band, vstart, offset = release_point(setter)
+    print(f"band = {band}")
+    print(f"vctrl_release_v = {vstart:.4f}")
+    print(f"release_offset_ps = {offset * 1e12:.2f}")
+
+    # WHOLE LOOP
+    for attempt, scale in enumerate(STEP_SCALES):
+        try:
+            spice.run(release_deck(env, band, vstart, scale), folder, "loop")
+            break
+        except spice.SimulationError as error:
+            if "too small" not in str(error) or attempt == len(STEP_SCALES) - 1:
+                raise
+            print(f"retry with the time step scaled by {STEP_SCALES[attempt + 1]}", file=sys.stderr)
+    wave = measure.read_wrdata(folder / "loop.dat")
+    report(env, wave, lineset.child_cpu_seconds() - start)
+
+
+if __name__ == "__main__":
+    main()

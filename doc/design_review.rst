@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. A second review of the plan found five more cases (S1 to S5). Each case below names its fix and the test or run that covers it. A result of "not run yet" means the covering test does not exist or has not been run on the current design.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 17 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - R1
+     - Slow corner at 3 GHz: the upper bands pass one period, so t4 alone reads short by aliasing and the search keeps a band that can only lock at 1.5 periods, for ever.
+     - high
+     - A probe reads short only when t1 to t4 all sample low.
+     - Logic bench from reset at 2.7 and 3.0 GHz with the slow-corner band table, model cold start at slow.
+     - not run yet
+   * - R2
+     - Released 30 ps short, a PFD that accepts C0's edge first pairs each reference edge with the following feedback edge and drives vctrl to the short end.
+     - high
+     - After en rises the reference flop stays reset until the first feedback edge.
+     - pfdcp bench, en released at eight phases with UP and DN sign checked; loop bench released from the short side at every corner.
+     - R2_RESULT
+   * - R3
+     - vmon trips and the preset sat inside the window that the range rows were judged on, so slow 3 GHz never declares lock and fast 2 GHz fails while locked.
+     - high
+     - Window 1.2 to 1.9 V, preset 1.9 V, trips at 1.1 and 2.0 V, pump matched 1.1 to 2.0 V, 256-cycle lock timeout.
+     - Line bench range and overlap over the window, using the simulated preset and trip levels; transistor loop at slow, 3 GHz.
+     - R3_RESULT
+   * - R4
+     - Varactor wells on vctrl and gates on the outputs stay in accumulation, giving about 1.1:1 of swing where the bands need 1.5:1.
+     - high
+     - Varactor coupled through cap_cmim and biased through rppd, vctrl on the other terminal, capacitance falling monotonically with vctrl.
+     - Line bench tuning curves in every band at the three corners.
+     - R4_RESULT
+   * - R5
+     - The varactors put 0.4 to 0.8 pF on vctrl, so 1 pF of Cloop is really 1.4 to 1.8 pF and the bandwidth falls to 11 to 14 MHz.
+     - high
+     - Icp sized from all the capacitance on vctrl, measured by the line bench.
+     - Line bench capacitance on vctrl; model bandwidth at 2 and 3 GHz; loop model agreement.
+     - R5_RESULT
+   * - R6
+     - S4 drives no next stage, so it is lighter and the t3 to t4 and t7 to t8 spacings come out up to 3.8 ps short.
+     - high
+     - Dummy stage input after S4, equal load on C0 and every stage output, sampler clock from a separate stage.
+     - Line bench prints every spacing, at each corner and in the mismatch run.
+     - R6_RESULT
+   * - R7
+     - Mixing single-pole edges 41.7 ps apart gives 3.6 to 4 ps of interval INL against a limit of 1.3 ps.
+     - high
+     - Band-limited tap-select outputs, degenerated cells.
+     - Interpolator bench at typical without mismatch, both fill modes.
+     - R7_RESULT
+   * - R8
+     - With an unreachable band forced, vmon drops lock, the search restores the forced band and this repeats with no failure flag.
+     - medium
+     - Four failed attempts set search_failed; with the band forced a vmon flag or a false lock does so at once.
+     - Logic bench cases with an unreachable and a harmonic forced band.
+     - not run yet
+   * - R9
+     - A phase write from 15 to 79 moves both muxes to antiphase taps while they carry current, so the sampling clock loses an edge.
+     - medium
+     - The applied code steps once per logic cycle and a mux changes selection one cycle after its last cell has left it.
+     - Logic bench check of selects against cell states; interpolator transient of the 15 to 79 write.
+     - not run yet
+   * - R10
+     - The 140 ns loop run ends before the logic's 32-cycle lock count, and CI added up to about 550 CPU minutes.
+     - medium
+     - Loop lock read from the waveforms; the logic flag judged by the logic bench; CPU budget per bench.
+     - Each bench logs its CPU time; a whole signoff run timed on 8 cores.
+     - R10_RESULT
+   * - R11
+     - The tuning budget was exactly 4.0:1 with no margin.
+     - medium
+     - 4.4:1 over the working window.
+     - Line bench at slow (3 GHz end) and fast (2 GHz end).
+     - R11_RESULT
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 17 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - S1
+     - With CK driven from C0, the samplers clock together with t1 and sample it on its own edge, so probes and lock detection misread the taps.
+     - high
+     - CK is driven from rx beside C0 with the same load as C0, so the samplers clock on C0's edge.
+     - Line bench C0 against CK skew; sampler decision offset at three corners.
+     - S1_RESULT
+   * - S2
+     - Warming after lock moves a line locked near 1.9 V out of the window, because rsil changes 1.65:1 over temperature and one band covers about 1.25:1.
+     - high
+     - While locked, the sequencer steps one band before vctrl reaches a trip, with the loop closed and no preset, and the phase disturbance is bounded.
+     - Temperature ramps both ways in the model and the logic bench.
+     - not built yet
+   * - S3
+     - Window levels divided from vdda move 5% with the supply, so at 2.375 V the preset reads band 0 long and the search fails.
+     - high
+     - vref (npn13G2 bandgap) gives the preset and trip levels for cp and vmon.
+     - vref bench at three corners; the line bench takes its window limits from the simulated levels.
+     - S3_RESULT
+   * - S4
+     - Receiver duty error moves the lock point, because inverted S4 rises as C0 falls, and 3 ps of it makes a 5.2 ps spacing error that no bench including rx would show.
+     - high
+     - The line bench drives the line through rx and sets vctrl by aligning inverted S4 with C0 as the PFD does; the buffer bench runs from rx.
+     - Line and buffer benches with rx, at three corners and in the mismatch runs.
+     - S4_RESULT
+   * - S5
+     - A lock-lost flag cleared on read clears within a cycle when the host leaves the address at the status register, so the host never sees the loss.
+     - medium
+     - The flag is cleared by writing one to its status bit.
+     - Logic bench loss of lock with reg_addr held at the status register.
+     - not built yet

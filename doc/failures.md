@@ -1,0 +1,53 @@
+# Design failures
+
+Each entry is a failure met while designing Rawpi, with its cause and the fix.
+
+## Fill decoder port named cell
+
+Icarus rejected the decoder because `cell` is a reserved word in SystemVerilog. The output vector is named `cells[15:0]`, while the interpolator's SPICE ports keep the names cell0 to cell15.
+
+## ngspice reports no CPU time
+
+This ngspice build prints only wall-clock analysis and elapsed times, even with `rusage all`, and a wall time under load reads up to twice the CPU time. The benches run ngspice as a child process and take its CPU time from the kernel's account of the finished child.
+
+## vref
+
+- The hv PMOS mirror at W/L 4/2 needed 1.26 V of Vsg, which saturated the core and left vbg at 2.1 V. The mirror is now W/L 20/1.
+- The npn13G2 zero-TC point is near 1.04 V, not 1.2 V. A divider of like rppd units in the core scales it to 1.2 V.
+- The level amplifier had -7 degrees of phase margin, -22 with the 2 pF preset load, from a right-half-plane Miller zero near 36 MHz. A wider pass device and a 3 pF Miller capacitor with a 3 kohm zero resistor fixed it.
+- A PMOS common-source output passed 250 mV supply steps onto vbg. vbg is now driven by an npn follower with a grounded compensation capacitor, and the mirror diode moved to the 8x side to keep the loop sign.
+- An NMOS-follower start-up held the core at 1.45 V because of body effect, and a start-up release sensed at the NMOS threshold released too early at fast and -40 C. A PMOS pull-up now starts the core, and the release senses a copy of twice the core current against a 2.5 uA sink, which also holds at slow and -40 C.
+- vref does not start when the supply and iref step up within a nanosecond. With supply ramps of 100 ns or more it starts at every corner.
+
+## rx
+
+- Single Nx=2 devices spread the duty over 49.83 to 50.48% in the mismatch run, because the kit gives every HBT instance the same area spread whatever its Nx. The followers and the main pair are now two Nx=1 devices a side. The vref core uses 16 and 16 instances for the same reason.
+- The duty read 49.92% at first because the coupling capacitors charged from the clock's starting phase. The testbench source now starts at its mean.
+
+## PFD and charge pump
+
+- With the reset level equal to the latch high level the reset was slow and left the DN flop set. The latch loads now hang 150 mV below vdda.
+- With rsil in every gate the reset pulse spread from 50 to 157 ps over the corners. rhigh flops and a mixed rsil and rhigh reset-gate tail give 57 to 68 ps at typ, slow and fast, but not at the crossings (listed as open).
+- A floating node between an off NMOS and an npn tail stopped the first transient point. The enable is now a resistor divider with a disarm buffer.
+- PMOS mirrors pulled to vdda while en was low gave almost no pump current for a nanosecond after release. A 30 uA keep-alive holds both mirrors biased, and enb steals the switch tails.
+- The DN path settled slower than UP and vctrl moved the wrong way right after release. DN is now driven from a copy of the UP source into a 1:1 npn mirror.
+- The DN sink ran at Vce 1.75 V with vctrl at 2.0 V, over the 1.6 V limit of npn13G2. A 0.6 V emitter drop fixed it.
+- The vmon high flag never asserted because its second stage gave 3 uA against a 24 uA pull-up. A stronger second stage and a 100 kohm pull-up fixed it.
+
+## Dividers, converter and level shifter
+
+- The level shifter took 1.06 ns at slow against a 1 ns aim. Larger inverters and pull-downs give 0.82 ns.
+- The first static-current reading of the level shifter took the peak of integration ringing. It is now a time average over a settled window.
+- A 2 GHz divider run stopped with "timestep too small" after the npn13G2 thermal node turned NaN at a pulse-source breakpoint. The testbench clock is now a sine with a third harmonic that starts at its peak.
+
+## Sampler and output buffer
+
+- obuf read 49.8% with pulse sources because the unbalanced start left one device of each pair self-heated. The sources now start at their mean.
+- An Nx=2 input pair in obuf spread the duty by 0.8% in the mismatch run, for the same reason as in rx. Eight unit devices a side give 49.7 to 50.4% over 16 seeds.
+- The sampler's first CMOS converter took up to 0.85 ns because its mirrors fell into subthreshold. rppd degeneration keeps both mirrors on (0.48 to 0.68 ns).
+
+## Loop testbench
+
+- The operating point of the whole loop failed in gmin and source stepping, and the transient operating point ran the npn13G2 thermal nodes to NaN. A shunt of 100 Mohm on every node (`rshunt=1e8`) lets it converge in under a minute. It draws at most 25 nA from any node.
+- A control edge that lands within femtoseconds of a clock breakpoint cut the time step to 1e-23 s and stopped the run. The loop testbench drives its clock as a sine with a third harmonic and its control edges as tanh steps, so no source has a breakpoint, and a run that still stops this way is repeated with a slightly smaller maximum step.
+- The line's delay drifts for about 10 ns after the clock starts, while the varactor bias nodes settle. Released 12 periods after the clock started, the loop began about 100 ps short instead of 30 ps. The pump is now enabled after 60 periods.
