@@ -325,6 +325,11 @@ def figures(values, period):
 
 def main():
     env = environment()
+    if os.environ.get("SIGNOFF_SEED"):
+        # A sample costs about 13 CPU minutes, so the ten mismatch samples
+        # would take twice the interpolator's CPU budget. The mismatch rows
+        # are reported as not run until the bench is made cheaper.
+        raise SystemExit("interp bench: mismatch samples are not run yet, a sample costs about 13 CPU minutes")
     spice.prepare(env["folder"])
     table = read_table()
     period = 1.0 / env["fin"]

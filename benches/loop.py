@@ -14,9 +14,9 @@ RELEASE_OFFSET = -30e-12     # s of half-period delay, line short
 CLOCK_SWING = 0.4           # V peak to peak per side at the source, before 50 ohm
 CLOCK_COMMON = 1.0
 SMOOTH_EDGE = 30e-12
-ENABLE_PERIODS = 60           # 20 ns at 3 GHz: the line delay drifts while its varactor bias settles after the clock starts
-PERIODS = 250                # 83 ns at 3 GHz
-HOLD_PERIODS = 90            # the last 30 ns at 3 GHz must hold still
+ENABLE_TIME = 20e-9          # the line delay drifts while its varactor bias settles after the clock starts
+RUN_TIME = 84e-9
+HOLD_TIME = 30e-9            # the phase error must hold still this long at the end
 LOCK_TOLERANCE = 1.5e-12
 TARGET_STEPS = 4
 RIPPLE_HZ = 10e6
@@ -192,12 +192,12 @@ def release_deck(env, band, vstart, step_scale=1.0):
         "iref vdda iref dc 100u",
         "vlogic vddl 0 dc {vddl}",
         "vl_preset preset 0 0",
-        f"bl_cp_en cp_en 0 {smooth_step(edge_time(ENABLE_PERIODS, period), '{vddl}')}",
+        f"bl_cp_en cp_en 0 {smooth_step(edge_time(round(ENABLE_TIME / period), period), '{vddl}')}",
         "vl_rst_n rst_n 0 {vddl}",
     ])
     step = period / 50 * step_scale
     control = "\n".join([
-        f"tran {step:.4e} {PERIODS * period:.6e} 0 {step:.4e}",
+        f"tran {step:.4e} {RUN_TIME:.6e} 0 {step:.4e}",
         "let ref = v(xtop.xloop.refp)-v(xtop.xloop.refn)",
         "let fb = v(xtop.xloop.fbp)-v(xtop.xloop.fbn)",
         "let sclk = v(sclkp)-v(sclkn)",
@@ -223,7 +223,7 @@ def phase_errors(wave):
 
 def release_error(times, errors, period):
     """Mean phase error over the settled periods just before the pump is enabled."""
-    enable = edge_time(ENABLE_PERIODS, period)
+    enable = edge_time(round(ENABLE_TIME / period), period)
     before = errors[(times > enable - 5 * period) & (times < enable)]
     if len(before) < 3:
         raise SystemExit("too few periods before the pump is enabled")
@@ -234,7 +234,7 @@ def report(env, wave, cpu):
     period = 1.0 / env["fin"]
     t = wave["time"]
     times, errors = phase_errors(wave)
-    hold = HOLD_PERIODS
+    hold = round(HOLD_TIME / period)
     settled = measure.lock_settled(times, errors, LOCK_TOLERANCE, hold)
     static = float(np.mean(errors[-hold:]))
     locked = int(settled and abs(static) < period / 16)

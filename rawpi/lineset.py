@@ -102,7 +102,11 @@ def line_deck(header, netlist, fin, band, vctrl, loads="", select=(0, 0, 0, 0), 
 * SUPPLIES AND BIAS
 vdd vdda 0 {{vdd}}
 vddl vddl 0 {{vddl}}
-iref vdda iref dc 100u
+* BENCH MODEL: 100 uA reference, 101 V through 1 Mohm (0.1% per 0.1 V at iref).
+* An ideal current source into vref's diode sends the first Newton steps far
+* past any junction limit and the operating point often fails.
+virefsrc irefsrc 0 101
+riref irefsrc iref 1meg
 xvref iref vbg v2p0 v1p9 v1p1 vdda 0 vref
 xrbias vbg vbn vdda 0 rbias
 * estimate: vbn wire across the macro

@@ -311,22 +311,22 @@ C {sg13g2_pr/rsil.sym} 3600 500 0 0 {name=RLAP w=1e-6 l=84e-6 model=rsil body=vs
 C {devices/lab_pin.sym} 3600 470 0 1 {name=l217 lab=vdda}
 C {devices/lab_pin.sym} 3600 530 0 1 {name=l218 lab=cap}
 T {load, 300 mV at 0.5 mA} 3640 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3600 650 0 0 {name=CLAP model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3600 650 0 0 {name=CLAP model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3600 620 0 1 {name=l219 lab=cap}
 C {devices/lab_pin.sym} 3600 680 0 1 {name=l220 lab=vdda}
-T {pole near 0.5 GHz, so cells mix near-sinusoids and the code-dependent pi load barely moves the phase} 3640 610 0 0 0.2 0.2 {}
+T {600 fF, pole near 0.4 GHz, so the cells mix near-triangular edges and their code-dependent load barely moves the phase} 3640 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 800 0 0 {name=CCAP model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3600 770 0 1 {name=l221 lab=cap}
 C {devices/lab_pin.sym} 3600 830 0 1 {name=l222 lab=ap}
-T {AC coupling: the band limit passes DC six times as well as the tone, so an offset or a tap duty error would move the crossings} 3640 760 0 0 0.2 0.2 {}
+T {2 pF, the band limit would turn any offset or tap duty error into timing} 3640 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 3600 950 0 0 {name=RBAP w=1e-6 l=70e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3600 920 0 1 {name=l223 lab=ap}
 C {devices/lab_pin.sym} 3600 980 0 1 {name=l224 lab=cmref}
-T {500 ohm, a low bias impedance keeps the cells out of a state with avalanching pairs at the operating point} 3640 910 0 0 0.2 0.2 {}
+T {500 ohm to the replica, DC restored in under 1 ns} 3640 910 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 3750 500 0 0 {name=RLAN w=1e-6 l=84e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3750 470 0 1 {name=l225 lab=vdda}
 C {devices/lab_pin.sym} 3750 530 0 1 {name=l226 lab=can}
-C {sg13g2_pr/cap_cmim.sym} 3750 650 0 0 {name=CLAN model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3750 650 0 0 {name=CLAN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3750 620 0 1 {name=l227 lab=can}
 C {devices/lab_pin.sym} 3750 680 0 1 {name=l228 lab=vdda}
 C {sg13g2_pr/cap_cmim.sym} 3750 800 0 0 {name=CCAN model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
@@ -516,22 +516,22 @@ C {sg13g2_pr/rsil.sym} 4500 500 0 0 {name=RLBP w=1e-6 l=84e-6 model=rsil body=vs
 C {devices/lab_pin.sym} 4500 470 0 1 {name=l369 lab=vdda}
 C {devices/lab_pin.sym} 4500 530 0 1 {name=l370 lab=cbp}
 T {load, 300 mV at 0.5 mA} 4540 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4500 650 0 0 {name=CLBP model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4500 650 0 0 {name=CLBP model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4500 620 0 1 {name=l371 lab=cbp}
 C {devices/lab_pin.sym} 4500 680 0 1 {name=l372 lab=vdda}
-T {pole near 0.5 GHz, so cells mix near-sinusoids and the code-dependent pi load barely moves the phase} 4540 610 0 0 0.2 0.2 {}
+T {600 fF, pole near 0.4 GHz, so the cells mix near-triangular edges and their code-dependent load barely moves the phase} 4540 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4500 800 0 0 {name=CCBP model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4500 770 0 1 {name=l373 lab=cbp}
 C {devices/lab_pin.sym} 4500 830 0 1 {name=l374 lab=bp}
-T {AC coupling: the band limit passes DC six times as well as the tone, so an offset or a tap duty error would move the crossings} 4540 760 0 0 0.2 0.2 {}
+T {2 pF, the band limit would turn any offset or tap duty error into timing} 4540 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 4500 950 0 0 {name=RBBP w=1e-6 l=70e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 4500 920 0 1 {name=l375 lab=bp}
 C {devices/lab_pin.sym} 4500 980 0 1 {name=l376 lab=cmref}
-T {500 ohm, a low bias impedance keeps the cells out of a state with avalanching pairs at the operating point} 4540 910 0 0 0.2 0.2 {}
+T {500 ohm to the replica, DC restored in under 1 ns} 4540 910 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 4650 500 0 0 {name=RLBN w=1e-6 l=84e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 4650 470 0 1 {name=l377 lab=vdda}
 C {devices/lab_pin.sym} 4650 530 0 1 {name=l378 lab=cbn}
-C {sg13g2_pr/cap_cmim.sym} 4650 650 0 0 {name=CLBN model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4650 650 0 0 {name=CLBN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4650 620 0 1 {name=l379 lab=cbn}
 C {devices/lab_pin.sym} 4650 680 0 1 {name=l380 lab=vdda}
 C {sg13g2_pr/cap_cmim.sym} 4650 800 0 0 {name=CCBN model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
