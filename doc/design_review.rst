@@ -27,37 +27,37 @@ Plan review
      - high
      - After en rises the reference flop stays reset until the first feedback edge.
      - pfdcp bench, en released at eight phases with UP and DN sign checked; loop bench released from the short side at every corner.
-     - R2_RESULT
+     - pfdcp (schematic): 0 of 16 releases with the wrong sign at typ, slow and fast. Loop (schematic): released 33 ps short at typ, 3 GHz, locks with +1.0 ps of static error. Slow, 3 GHz: band 0 is only 10 ps short at the preset, so the 30 ps release is not reached (open)
    * - R3
      - vmon trips and the preset sat inside the window that the range rows were judged on, so slow 3 GHz never declares lock and fast 2 GHz fails while locked.
      - high
      - Window 1.2 to 1.9 V, preset 1.9 V, trips at 1.1 and 2.0 V, pump matched 1.1 to 2.0 V, 256-cycle lock timeout.
      - Line bench range and overlap over the window, using the simulated preset and trip levels; transistor loop at slow, 3 GHz.
-     - R3_RESULT
+     - line (schematic), window from simulated vref levels: 1.13 to 4.61 GHz at typ, 0.80 to 3.18 GHz at slow, 1.75 to 6.24 GHz at fast; smallest overlap 7.4, 5.5 and 7.5%
    * - R4
      - Varactor wells on vctrl and gates on the outputs stay in accumulation, giving about 1.1:1 of swing where the bands need 1.5:1.
      - high
      - Varactor coupled through cap_cmim and biased through rppd, vctrl on the other terminal, capacitance falling monotonically with vctrl.
      - Line bench tuning curves in every band at the three corners.
-     - R4_RESULT
+     - tuning curves at typ, slow and fast (schematic); delay falls monotonically with vctrl in every band; line gain 55 to 111 ps/V
    * - R5
      - The varactors put 0.4 to 0.8 pF on vctrl, so 1 pF of Cloop is really 1.4 to 1.8 pF and the bandwidth falls to 11 to 14 MHz.
      - high
      - Icp sized from all the capacitance on vctrl, measured by the line bench.
      - Line bench capacitance on vctrl; model bandwidth at 2 and 3 GHz; loop model agreement.
-     - R5_RESULT
+     - line (schematic): 665 fF on vctrl at typ, 611 fF at slow, 770 fF at fast; Icp 1.09 mA at typ with 1 pF of Cloop; model not built
    * - R6
      - S4 drives no next stage, so it is lighter and the t3 to t4 and t7 to t8 spacings come out up to 3.8 ps short.
      - high
      - Dummy stage input after S4, equal load on C0 and every stage output, sampler clock from a separate stage.
      - Line bench prints every spacing, at each corner and in the mismatch run.
-     - R6_RESULT
+     - line (schematic), eight spacings printed: worst error 0.72 ps typ, 0.80 ps slow, 0.58 ps fast; mismatch run fails in the line search (open)
    * - R7
      - Mixing single-pole edges 41.7 ps apart gives 3.6 to 4 ps of interval INL against a limit of 1.3 ps.
      - high
      - Band-limited tap-select outputs, degenerated cells.
      - Interpolator bench at typical without mismatch, both fill modes.
-     - R7_RESULT
+     - interp (schematic) at typ: 0.95 ps interval INL mirrored, 0.87 ps in-order; monotonic in both
    * - R8
      - With an unreachable band forced, vmon drops lock, the search restores the forced band and this repeats with no failure flag.
      - medium
@@ -75,13 +75,13 @@ Plan review
      - medium
      - Loop lock read from the waveforms; the logic flag judged by the logic bench; CPU budget per bench.
      - Each bench logs its CPU time; a whole signoff run timed on 8 cores.
-     - R10_RESULT
+     - cpu_s in every bench (wall time for the deck benches); loop 945 CPU s at typ, line 383 to 598, interp about 760, buffer about 1200; whole signoff run timed in CI
    * - R11
      - The tuning budget was exactly 4.0:1 with no margin.
      - medium
      - 4.4:1 over the working window.
      - Line bench at slow (3 GHz end) and fast (2 GHz end).
-     - R11_RESULT
+     - line (schematic): 3.18 GHz reached at slow, 1.75 GHz at fast
 
 Second review
 -------------
@@ -101,7 +101,7 @@ Second review
      - high
      - CK is driven from rx beside C0 with the same load as C0, so the samplers clock on C0's edge.
      - Line bench C0 against CK skew; sampler decision offset at three corners.
-     - S1_RESULT
+     - line (schematic): CK lags C0 by 4.2 ps typ, 8.0 ps slow, 2.7 ps fast; samp decides 10 to 14 ps before the clock crossing
    * - S2
      - Warming after lock moves a line locked near 1.9 V out of the window, because rsil changes 1.65:1 over temperature and one band covers about 1.25:1.
      - high
@@ -113,13 +113,13 @@ Second review
      - high
      - vref (npn13G2 bandgap) gives the preset and trip levels for cp and vmon.
      - vref bench at three corners; the line bench takes its window limits from the simulated levels.
-     - S3_RESULT
+     - vref (schematic): preset 1.901 to 1.912 V, trips 2.001 to 2.013 V and 1.101 to 1.106 V over the corners; line window taken from these levels
    * - S4
      - Receiver duty error moves the lock point, because inverted S4 rises as C0 falls, and 3 ps of it makes a 5.2 ps spacing error that no bench including rx would show.
      - high
      - The line bench drives the line through rx and sets vctrl by aligning inverted S4 with C0 as the PFD does; the buffer bench runs from rx.
      - Line and buffer benches with rx, at three corners and in the mismatch runs.
-     - S4_RESULT
+     - rx duty 49.999% at three corners, 49.90 to 50.26% over 4 mismatch samples; buffer duty 52.4% at typ (open); line mismatch run fails (open)
    * - S5
      - A lock-lost flag cleared on read clears within a cycle when the host leaves the address at the status register, so the host never sees the loss.
      - medium

@@ -11,7 +11,7 @@ def main(source, target):
     if data.size < 10:
         raise SystemExit(f"{source} holds too few periods to plot")
 
-    figure, (phase, control) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
+    figure, (phase, control) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5))
     time_ns = data["time_s"] * 1e9
     phase.plot(time_ns, data["error_s"] * 1e12, lw=1)
     phase.axhline(0, color="grey", lw=0.5)
@@ -19,7 +19,7 @@ def main(source, target):
     control.plot(time_ns, data["vctrl_v"], lw=1, color="tab:red")
     control.set_ylabel("vctrl (V)")
     control.set_xlabel("time (ns)")
-    phase.set_title("Transistor loop released 30 ps short, typical corner, 3 GHz (schematic)")
+    phase.set_title("Transistor loop, typical corner, 3 GHz (schematic)")
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 

@@ -16,7 +16,27 @@ Rawpi is the receive-side clock of a die-to-die lane on IHP SG13G2. It locks a d
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematics (no layout is drawn yet), from the `signoff run` of CI on the first landing. The model, the control logic and the flow are not built yet, so their rows stand in signoff/pending with the rows that are not met.
+
+| row | limit | typ | slow | fast | run |
+| --- | --- | --- | --- | --- | --- |
+| transistor loop locks, released 30 ps short at 3 GHz | 1 | 1 | not run (see pending) | - | loop |
+| static phase error | 6 ps | +1.0 ps | not run | - | loop |
+| power, both supplies | 150 mW | 101 mW | | | loop |
+| logic clock divide ratio | 32 | 32.000 | not run | - | loop |
+| highest input frequency | 3.0 GHz or more | 4.61 GHz | 3.18 GHz | 6.24 GHz | line |
+| lowest input frequency | 2.0 GHz or less | 1.13 GHz | 0.80 GHz | 1.75 GHz | line |
+| band overlap | 5% or more | 7.4% | 5.5% | 7.5% | line |
+| tap spacing error | 4 ps | 0.72 ps | 0.80 ps | 0.58 ps | line |
+| interpolator INL in a tap interval, mirrored / in-order | 1.3 ps | 0.95 / 0.87 ps | 3.07 / 2.93 ps | 1.87 / 1.92 ps | interp |
+| phase INL over 128 codes, mirrored / in-order | 6 ps | 0.70 / 0.69 ps | 1.58 / 1.65 ps | 0.98 / 1.02 ps | interp |
+| monotonic over 128 codes, mirrored / in-order | 1 | 1 / 1 | 1 / 1 | 1 / 1 | interp |
+| output duty cycle | 48 to 52% | 51.2% | 54.2% | - | buffer |
+| added jitter for 25 mV of 10 MHz supply ripple (stretch) | 2 ps pk-pk | 0.18 ps | | | loop |
+
+A dash is a figure that this run did not give: the loop bench stops before the release at slow, and the fast loop and fast buffer runs had not been read when this table was written. Mismatch runs of the line stop in the line search, and those of the interpolator and buffer are not run yet because of their CPU cost. Random jitter, loop bandwidth and cold start need the model. The line sets C0 against CK to within 8 ps, the receiver keeps its duty within 49.90 to 50.26% over four mismatch samples, and the PFD and pump give the right sign at all eight release phases at every corner.
+
+The lock transient (doc/lock_transient.png) and the tuning curves (doc/tuning_curves.png) are made by `make plots`.
 
 ## Setting up
 
