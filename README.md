@@ -16,7 +16,7 @@ Rawpi is the receive-side clock of a die-to-die lane on IHP SG13G2. It locks a d
 
 ## Results
 
-Every figure below comes from the schematics (no layout is drawn yet), from the `signoff run` of CI on the first landing. The model, the control logic and the flow are not built yet, so their rows stand in signoff/pending with the rows that are not met.
+Every figure below comes from the schematics, because no block is drawn yet. The line, interp and buffer figures are from `signoff run signoff/rawpi.toml` in CI, and the loop figures from the loop bench run alone at the typical corner (`make loop`), which runs the same deck. The model, the control logic and the flow are not built yet, so their rows stand in signoff/pending with the rows that are not met.
 
 | row | limit | typ | slow | fast | run |
 | --- | --- | --- | --- | --- | --- |

@@ -51,3 +51,16 @@ This ngspice build prints only wall-clock analysis and elapsed times, even with 
 - The operating point of the whole loop failed in gmin and source stepping, and the transient operating point ran the npn13G2 thermal nodes to NaN. A shunt of 100 Mohm on every node (`rshunt=1e8`) lets it converge in under a minute. It draws at most 25 nA from any node.
 - A control edge that lands within femtoseconds of a clock breakpoint cut the time step to 1e-23 s and stopped the run. The loop testbench drives its clock as a sine with a third harmonic and its control edges as tanh steps, so no source has a breakpoint, and a run that still stops this way is repeated with a slightly smaller maximum step.
 - The line's delay drifts for about 10 ns after the clock starts, while the varactor bias nodes settle. Released 12 periods after the clock started, the loop began about 100 ps short instead of 30 ps. The pump is now enabled after 60 periods.
+
+## Delay stage and replica bias
+
+- A PMOS varactor with its gate coupled to the output gave only 1.5:1 of capacitance, and an NMOS with source and drain on vctrl stepped over 0.2 V because of body effect. The varactor is now an inversion PMOS with its gate on vctrl and its coupled node biased through rppd, in three copies at staggered biases that spread the steps across the window.
+- The first cut ran 29 ps a stage in band 0 at typical, too slow for 3 GHz at slow. L=2 um varactors and fingered band switches fixed it.
+- Band steps compressed when every band was measured at one clock frequency, because a band clocked far above its own frequency loses gain. The line bench clocks each band at the frequency where the band below hands over, and the line search treats a lost clock as long.
+- The replica amplifier saturated with its inputs near vdda, its reference PMOS was too weak, and at slow a 4u/1u mirror saturated the pair. Follower level shifts, a 40u/0.5u reference device and 10u/1u mirrors fixed them.
+- An ideal 100 uA source into vref's diode stopped the line's operating point with NaN. The line testbench feeds iref through 1 Mohm from 101 V.
+- Still open: the line is DC-coupled with a stage gain near 6 at DC and 1 to 2 at 3 GHz, so mismatch offsets grow along it. One of four mismatch samples gave 48.8 ps of spacing error and three lost the clock at the bottom of the window.
+
+## Duty cycle
+
+- Still open: the line loses 0.3 to 0.8% of duty a stage and the band-limited tap select enlarges it, so the sampling clock reads 51.2% at typical and 54.2% at slow, while obuf alone holds 50.0%.
