@@ -160,13 +160,13 @@ C {devices/lab_pin.sym} 20 970 0 1 {name=l99 lab=ha0}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l100 lab=sela0b}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l101 lab=ga0}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l102 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 120 900 0 0 {name=MA0D1 l=2e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 900 0 0 {name=MA0D1 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 140 870 0 1 {name=l103 lab=ga0}
 C {devices/lab_pin.sym} 100 900 0 0 {name=l104 lab=sela1}
 C {devices/lab_pin.sym} 140 930 0 1 {name=l105 lab=vss}
 C {devices/lab_pin.sym} 140 900 0 1 {name=l106 lab=vss}
-T {weak, so the next tail is on before this one is off} 180 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 120 1000 0 0 {name=MA0D0 l=2e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds an idle tail off} 180 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 1000 0 0 {name=MA0D0 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 140 970 0 1 {name=l107 lab=ga0}
 C {devices/lab_pin.sym} 100 1000 0 0 {name=l108 lab=sela0}
 C {devices/lab_pin.sym} 140 1030 0 1 {name=l109 lab=vss}
@@ -199,12 +199,12 @@ C {devices/lab_pin.sym} 320 970 0 1 {name=l129 lab=ha1}
 C {devices/lab_pin.sym} 280 1000 0 0 {name=l130 lab=sela0}
 C {devices/lab_pin.sym} 320 1030 0 1 {name=l131 lab=ga1}
 C {devices/lab_pin.sym} 320 1000 0 1 {name=l132 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 900 0 0 {name=MA1D1 l=2e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 900 0 0 {name=MA1D1 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 870 0 1 {name=l133 lab=ga1}
 C {devices/lab_pin.sym} 400 900 0 0 {name=l134 lab=sela1}
 C {devices/lab_pin.sym} 440 930 0 1 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 440 900 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 1000 0 0 {name=MA1D0 l=2e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1000 0 0 {name=MA1D0 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 970 0 1 {name=l137 lab=ga1}
 C {devices/lab_pin.sym} 400 1000 0 0 {name=l138 lab=sela0b}
 C {devices/lab_pin.sym} 440 1030 0 1 {name=l139 lab=vss}
@@ -238,12 +238,12 @@ C {devices/lab_pin.sym} 620 970 0 1 {name=l159 lab=ha2}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=l160 lab=sela0b}
 C {devices/lab_pin.sym} 620 1030 0 1 {name=l161 lab=ga2}
 C {devices/lab_pin.sym} 620 1000 0 1 {name=l162 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 900 0 0 {name=MA2D1 l=2e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 900 0 0 {name=MA2D1 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 870 0 1 {name=l163 lab=ga2}
 C {devices/lab_pin.sym} 700 900 0 0 {name=l164 lab=sela1b}
 C {devices/lab_pin.sym} 740 930 0 1 {name=l165 lab=vss}
 C {devices/lab_pin.sym} 740 900 0 1 {name=l166 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 1000 0 0 {name=MA2D0 l=2e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1000 0 0 {name=MA2D0 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 970 0 1 {name=l167 lab=ga2}
 C {devices/lab_pin.sym} 700 1000 0 0 {name=l168 lab=sela0}
 C {devices/lab_pin.sym} 740 1030 0 1 {name=l169 lab=vss}
@@ -276,12 +276,12 @@ C {devices/lab_pin.sym} 920 970 0 1 {name=l189 lab=ha3}
 C {devices/lab_pin.sym} 880 1000 0 0 {name=l190 lab=sela0}
 C {devices/lab_pin.sym} 920 1030 0 1 {name=l191 lab=ga3}
 C {devices/lab_pin.sym} 920 1000 0 1 {name=l192 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 900 0 0 {name=MA3D1 l=2e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 900 0 0 {name=MA3D1 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1040 870 0 1 {name=l193 lab=ga3}
 C {devices/lab_pin.sym} 1000 900 0 0 {name=l194 lab=sela1b}
 C {devices/lab_pin.sym} 1040 930 0 1 {name=l195 lab=vss}
 C {devices/lab_pin.sym} 1040 900 0 1 {name=l196 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 1000 0 0 {name=MA3D0 l=2e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 1000 0 0 {name=MA3D0 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1040 970 0 1 {name=l197 lab=ga3}
 C {devices/lab_pin.sym} 1000 1000 0 0 {name=l198 lab=sela0b}
 C {devices/lab_pin.sym} 1040 1030 0 1 {name=l199 lab=vss}
@@ -366,13 +366,13 @@ C {devices/lab_pin.sym} 1220 970 0 1 {name=l251 lab=hb0}
 C {devices/lab_pin.sym} 1180 1000 0 0 {name=l252 lab=selb0b}
 C {devices/lab_pin.sym} 1220 1030 0 1 {name=l253 lab=gb0}
 C {devices/lab_pin.sym} 1220 1000 0 1 {name=l254 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1320 900 0 0 {name=MB0D1 l=2e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 900 0 0 {name=MB0D1 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1340 870 0 1 {name=l255 lab=gb0}
 C {devices/lab_pin.sym} 1300 900 0 0 {name=l256 lab=selb1}
 C {devices/lab_pin.sym} 1340 930 0 1 {name=l257 lab=vss}
 C {devices/lab_pin.sym} 1340 900 0 1 {name=l258 lab=vss}
-T {weak, so the next tail is on before this one is off} 1380 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1320 1000 0 0 {name=MB0D0 l=2e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds an idle tail off} 1380 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 1000 0 0 {name=MB0D0 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1340 970 0 1 {name=l259 lab=gb0}
 C {devices/lab_pin.sym} 1300 1000 0 0 {name=l260 lab=selb0}
 C {devices/lab_pin.sym} 1340 1030 0 1 {name=l261 lab=vss}
@@ -405,12 +405,12 @@ C {devices/lab_pin.sym} 1520 970 0 1 {name=l281 lab=hb1}
 C {devices/lab_pin.sym} 1480 1000 0 0 {name=l282 lab=selb0}
 C {devices/lab_pin.sym} 1520 1030 0 1 {name=l283 lab=gb1}
 C {devices/lab_pin.sym} 1520 1000 0 1 {name=l284 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1620 900 0 0 {name=MB1D1 l=2e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 900 0 0 {name=MB1D1 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1640 870 0 1 {name=l285 lab=gb1}
 C {devices/lab_pin.sym} 1600 900 0 0 {name=l286 lab=selb1}
 C {devices/lab_pin.sym} 1640 930 0 1 {name=l287 lab=vss}
 C {devices/lab_pin.sym} 1640 900 0 1 {name=l288 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1620 1000 0 0 {name=MB1D0 l=2e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 1000 0 0 {name=MB1D0 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1640 970 0 1 {name=l289 lab=gb1}
 C {devices/lab_pin.sym} 1600 1000 0 0 {name=l290 lab=selb0b}
 C {devices/lab_pin.sym} 1640 1030 0 1 {name=l291 lab=vss}
@@ -444,12 +444,12 @@ C {devices/lab_pin.sym} 1820 970 0 1 {name=l311 lab=hb2}
 C {devices/lab_pin.sym} 1780 1000 0 0 {name=l312 lab=selb0b}
 C {devices/lab_pin.sym} 1820 1030 0 1 {name=l313 lab=gb2}
 C {devices/lab_pin.sym} 1820 1000 0 1 {name=l314 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1920 900 0 0 {name=MB2D1 l=2e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1920 900 0 0 {name=MB2D1 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1940 870 0 1 {name=l315 lab=gb2}
 C {devices/lab_pin.sym} 1900 900 0 0 {name=l316 lab=selb1b}
 C {devices/lab_pin.sym} 1940 930 0 1 {name=l317 lab=vss}
 C {devices/lab_pin.sym} 1940 900 0 1 {name=l318 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1920 1000 0 0 {name=MB2D0 l=2e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1920 1000 0 0 {name=MB2D0 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1940 970 0 1 {name=l319 lab=gb2}
 C {devices/lab_pin.sym} 1900 1000 0 0 {name=l320 lab=selb0}
 C {devices/lab_pin.sym} 1940 1030 0 1 {name=l321 lab=vss}
@@ -482,12 +482,12 @@ C {devices/lab_pin.sym} 2120 970 0 1 {name=l341 lab=hb3}
 C {devices/lab_pin.sym} 2080 1000 0 0 {name=l342 lab=selb0}
 C {devices/lab_pin.sym} 2120 1030 0 1 {name=l343 lab=gb3}
 C {devices/lab_pin.sym} 2120 1000 0 1 {name=l344 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2220 900 0 0 {name=MB3D1 l=2e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2220 900 0 0 {name=MB3D1 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2240 870 0 1 {name=l345 lab=gb3}
 C {devices/lab_pin.sym} 2200 900 0 0 {name=l346 lab=selb1b}
 C {devices/lab_pin.sym} 2240 930 0 1 {name=l347 lab=vss}
 C {devices/lab_pin.sym} 2240 900 0 1 {name=l348 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2220 1000 0 0 {name=MB3D0 l=2e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2220 1000 0 0 {name=MB3D0 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2240 970 0 1 {name=l349 lab=gb3}
 C {devices/lab_pin.sym} 2200 1000 0 0 {name=l350 lab=selb0b}
 C {devices/lab_pin.sym} 2240 1030 0 1 {name=l351 lab=vss}
