@@ -1,5 +1,3 @@
-import csv
-import os
 import re
 import sys
 from pathlib import Path
@@ -9,7 +7,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rawpi import lineset, measure  # noqa: E402
+from rawpi import bench, lineset, measure, spice  # noqa: E402
 
 # t4 and t8 alone: S4 carries the most duty error of the line, and its
 # inverse turns the sign of the line's error against that of the
@@ -18,33 +16,12 @@ CODES = (48, 112)
 SETTLE = 6e-9              # tap duty still drifts by 0.1% a period at 4 ns
 MEASURE_PERIODS = 3
 CELL_RESISTANCE = 1e3
-TABLE = ROOT / "build" / "rtl" / "fill_table.csv"
-
-
-def environment():
-    env = os.environ
-    try:
-        return {
-            "folder": Path(env["SIGNOFF_DIR"]),
-            "header": env["SIGNOFF_HEADER"],
-            "netlist": env["SIGNOFF_NETLIST"],
-            "fin": float(env.get("SIGNOFF_FIN", "3e9")),
-            "vdd": float(env["SIGNOFF_VDD"]),
-        }
-    except KeyError as missing:
-        raise SystemExit(f"buffer bench needs {missing} from signoff")
 
 
 def code_bits(code, mode=0):
     """Selects and cell bits of one code, mirrored fill unless mode is 1."""
-    if not TABLE.is_file():
-        raise SystemExit(f"no fill table {TABLE}: run make table")
-    lines = [line for line in TABLE.read_text().splitlines() if not line.startswith("#")]
-    for row in csv.DictReader(lines):
-        if int(row["mode"]) == mode and int(row["code"]) == code:
-            cells = [int(row[f"cell{i}"]) for i in range(16)]
-            return int(row["sel_a"]), int(row["sel_b"]), cells
-    raise SystemExit(f"code {code} mode {mode} not in {TABLE}")
+    sel_a, sel_b, cells = bench.fill_table()[(mode, code)]
+    return sel_a, sel_b, list(cells)
 
 
 def chain_lines(cells):
@@ -62,7 +39,7 @@ def chain_lines(cells):
         "",
         "* BUFFER",
         "vddbuf vddbuf 0 {vdd}",
-        "xobuf pip pin outp outn vbn vddbuf 0 obuf",
+        "xobuf pip pin outp outn fast vbn vddbuf 0 obuf",
         "",
         "* SAMPLERS' LOAD",
         "* 300 um wire as a pi of 25 fF, 30 ohm and 25 fF, then 120 fF of samplers",
@@ -88,10 +65,10 @@ def line_nodeset(env, setting, select, name):
     """
     deck = lineset.line_deck(env["header"], env["netlist"], env["fin"], setting.band, setting.vctrl,
                              "", select, "op\nprint all")
-    log = lineset.run_deck(env["folder"], name, deck)
+    log = spice.run(deck, env["folder"], name)
     nodes = re.findall(r"^([a-z_][\w.]*) = ([-+0-9.e]+)$", log, re.MULTILINE | re.IGNORECASE)
     if len(nodes) < 100:
-        raise lineset.SimulationError(f"{name}: {len(nodes)} node voltages in the log")
+        raise spice.SimulationError(f"{name}: {len(nodes)} node voltages in the log")
     return "\n".join(f".nodeset v({node})={value}" for node, value in nodes)
 
 
@@ -113,16 +90,16 @@ def run_code(env, setting, code):
     ])
     deck = lineset.line_deck(env["header"], env["netlist"], env["fin"], setting.band, setting.vctrl,
                              chain_lines(cells) + "\n" + start, select, control)
-    lineset.run_deck(env["folder"], name, deck)
+    spice.run(deck, env["folder"], name)
 
     wave = measure.read_wrdata(env["folder"] / f"{name}.dat", ["load", "ibuf"])
     t = wave["time"]
     if t[-1] < stop * 0.999:
-        raise lineset.SimulationError(f"{name} stopped at {t[-1]:.4g} s")
+        raise spice.SimulationError(f"{name} stopped at {t[-1]:.4g} s")
     rises = measure.crossings(t, wave["load"], 0.0, "rise")
     rises = rises[rises >= SETTLE][:MEASURE_PERIODS + 1]
     if len(rises) < MEASURE_PERIODS + 1:
-        raise lineset.SimulationError(f"{name}: {len(rises)} load rises after {SETTLE:.3g} s")
+        raise spice.SimulationError(f"{name}: {len(rises)} load rises after {SETTLE:.3g} s")
 
     span = (t >= rises[0] - period / 4) & (t <= rises[-1] + period / 4)
     duty = measure.duty_pct(t[span], wave["load"][span], 0.0)
@@ -132,8 +109,8 @@ def run_code(env, setting, code):
 
 
 def main():
-    env = environment()
-    if os.environ.get("SIGNOFF_SEED"):
+    env = bench.environment("buffer")
+    if env["seed"]:
         # A sample costs about 20 CPU minutes (line search and two chain runs),
         # so 16 of them would take over five CPU hours of CI. The mismatch row
         # is reported as not run until the bench is made cheaper.
@@ -154,11 +131,11 @@ def main():
     print(f"duty_pct = {measure.worst(duties, 50.0):.3f}")
     print(f"swing_mv = {min(swings) * 1e3:.1f}")
     print(f"power_mw = {max(powers):.3f}")
-    print(f"cpu_s = {lineset.child_cpu_seconds():.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (lineset.SimulationError, ValueError, OSError) as error:
+    except (spice.SimulationError, bench.BenchError, ValueError, OSError) as error:
         sys.exit(f"buffer bench: {error}")

@@ -1,5 +1,3 @@
-import csv
-import os
 import sys
 from pathlib import Path
 
@@ -8,17 +6,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rawpi import lineset, measure, spice  # noqa: E402
-from rawpi.lineset import SimulationError  # noqa: E402
+from rawpi import bench, lineset, measure, spice  # noqa: E402
+from rawpi.bench import CELLS, CODES, MODES  # noqa: E402
+from rawpi.spice import SimulationError  # noqa: E402
 
-TABLE = ROOT / "build" / "rtl" / "fill_table.csv"
-CODES = 128
-MODES = (0, 1)             # mirrored, in-order
-CELLS = 16
 HOLD_PERIODS = 2
-SELECT_HOLD_PERIODS = 4    # a code that moves a mux
+SELECT_HOLD_PERIODS = 8    # a code that moves a mux
 SETTLE = 3e-9
-SWEEP_SETTLE = 8e-9         # npn and resistor self-heating settles over about 12 ns
+SWEEP_SETTLE = 8e-9        # npn and resistor self-heating settles over about 12 ns
 PROBE_PERIODS = 4
 EDGE = 30e-12
 BIT_RESISTANCE = 1e3
@@ -35,44 +30,6 @@ TAP_NODES = ["t1p", "t1n", "t2p", "t2n", "t3p", "t3n", "t4p", "t4n"]
 LINE_NODES = {"rec_t1p": "v(xline.t1p)", "rec_t1n": "v(xline.t1n)", "rec_t2p": "v(xline.t2p)",
               "rec_t2n": "v(xline.t2n)", "rec_t3p": "v(xline.t3p)", "rec_t3n": "v(xline.t3n)",
               "rec_t4p": "v(fbn)", "rec_t4n": "v(fbp)", "rec_vbn": "v(vbn)"}
-
-
-def environment():
-    env = os.environ
-    try:
-        return {
-            "folder": Path(env["SIGNOFF_DIR"]),
-            "header": env["SIGNOFF_HEADER"],
-            "netlist": env["SIGNOFF_NETLIST"],
-            "fin": float(env.get("SIGNOFF_FIN", "3e9")),
-            "vdd": float(env["SIGNOFF_VDD"]),
-        }
-    except KeyError as missing:
-        raise SystemExit(f"interp bench needs {missing} from signoff")
-
-
-# FILL TABLE
-
-def read_table(path=TABLE):
-    """{(mode, code): (sel_a, sel_b, cells)} for every code of both modes."""
-    if not path.is_file():
-        raise SystemExit(f"no fill table {path}: run make table")
-    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    table = {}
-    for row in csv.DictReader(lines):
-        try:
-            key = (int(row["mode"]), int(row["code"]))
-            sel_a, sel_b = int(row["sel_a"]), int(row["sel_b"])
-            cells = tuple(int(row[f"cell{i}"]) for i in range(CELLS))
-        except (KeyError, TypeError, ValueError):
-            raise SystemExit(f"{path}: unreadable row {row}")
-        if not (0 <= sel_a < 4 and 0 <= sel_b < 4 and set(cells) <= {0, 1}):
-            raise SystemExit(f"{path}: value out of range in row {row}")
-        table[key] = (sel_a, sel_b, cells)
-    missing = [(mode, code) for mode in MODES for code in range(CODES) if (mode, code) not in table]
-    if missing:
-        raise SystemExit(f"{path}: {len(missing)} codes missing, first {missing[0]}")
-    return table
 
 
 def bits(entry):
@@ -99,7 +56,8 @@ def sequence(table, modes=MODES):
 
 def holds(steps, table):
     """Periods each step is held. A step that moves a mux is held longer,
-    because a tail switched on at its base settles over a few periods."""
+    because the tail it switches on heats over a few ns and its current
+    follows. The logic holds every code for 32 periods."""
     result = [HOLD_PERIODS]
     for previous, current in zip(steps, steps[1:]):
         moved = bits(table[previous])[:4] != bits(table[current])[:4]
@@ -152,7 +110,8 @@ def chain_lines():
         "cwpin pin 0 5f",
         "",
         "* BUFFER",
-        "xobuf pip pin outp outn vbn vdda 0 obuf",
+        "vfast fast 0 0",
+        "xobuf pip pin outp outn fast vbn vdda 0 obuf",
         "",
         "* SAMPLERS' LOAD",
         "* 300 um wire as a pi of 25 fF, 30 ohm and 25 fF, then 120 fF of samplers",
@@ -270,7 +229,7 @@ def simulate(env, text, name, stop):
     nodes, and gmin and source stepping give up on some corners."""
     for optran in ("", OPTRAN):
         try:
-            lineset.run_deck(env["folder"], name, text.replace("{optran}", optran))
+            spice.run(text.replace("{optran}", optran), env["folder"], name)
             break
         except SimulationError:
             log = (env["folder"] / f"{name}.log").read_text(errors="replace")
@@ -324,14 +283,13 @@ def figures(values, period):
 
 
 def main():
-    env = environment()
-    if os.environ.get("SIGNOFF_SEED"):
+    env = bench.environment("interp")
+    if env["seed"]:
         # A sample costs about 13 CPU minutes, so the ten mismatch samples
         # would take twice the interpolator's CPU budget. The mismatch rows
         # are reported as not run until the bench is made cheaper.
         raise SystemExit("interp bench: mismatch samples are not run yet, a sample costs about 13 CPU minutes")
-    spice.prepare(env["folder"])
-    table = read_table()
+    table = bench.fill_table()
     period = 1.0 / env["fin"]
 
     setter = lineset.LineSetter(env["folder"], env["header"], env["netlist"], env["fin"])
@@ -384,11 +342,11 @@ def main():
         print(f"{phase_name} = {inl:.3f}")
     print(f"tapsel_mw = {power['tapsel']:.2f}")
     print(f"pi_mw = {power['pi']:.2f}")
-    print(f"cpu_s = {lineset.child_cpu_seconds():.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, ValueError, OSError) as error:
+    except (SimulationError, bench.BenchError, ValueError, OSError) as error:
         sys.exit(f"interp bench: {error}")

@@ -1,5 +1,4 @@
 import csv
-import os
 import sys
 from pathlib import Path
 
@@ -7,8 +6,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rawpi import lineset, measure  # noqa: E402
-from rawpi.lineset import SimulationError  # noqa: E402
+from rawpi import bench, lineset, measure, spice  # noqa: E402
+from rawpi.spice import SimulationError  # noqa: E402
 
 HOLD = 0.4e-9              # plus two periods, above the window, from the operating point
 RAMP = 2.0e-9              # or five periods, whichever is longer
@@ -69,7 +68,7 @@ def sweep_band(setter, band, window, fin, previous=None):
             if old not in deck:
                 raise SimulationError(f"no band source {bit} in the sweep deck")
             deck = deck.replace(old, new)
-    lineset.run_deck(setter.folder, name, deck)
+    spice.run(deck, setter.folder, name)
     wave = measure.read_wrdata(setter.folder / f"{name}.dat", list(lineset.WAVES) + ["vc"] + extra)
     t = wave["time"]
     if t[-1] < stop * 0.999:
@@ -152,12 +151,10 @@ def skew(wave, start):
 # MAIN
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    fin = float(os.environ.get("SIGNOFF_FIN") or 3e9)
-    sample = bool(os.environ.get("SIGNOFF_SEED", "").strip())
-    cpu_start = lineset.child_cpu_seconds()
+    env = bench.environment("line")
+    folder, header, netlist, fin = env["folder"], env["header"], env["netlist"], env["fin"]
+    sample = bool(env["seed"])
+    cpu_start = spice.cpu_seconds()
     period = 1 / fin
 
     setter = lineset.LineSetter(folder, header, netlist, fin)
@@ -170,9 +167,9 @@ def main():
         f"let cvctrl = -imag(i(vvctrl)) / (2 * pi * {CVCTRL_FREQUENCY:.4e})",
         "print cvctrl",
     ])
-    log = lineset.run_deck(folder, "levels", lineset.line_deck(header, netlist, fin, 0,
-                                                               f"dc {CVCTRL_AT} ac 1", control=control))
-    levels = lineset.print_values(log, ["v(v1p9)", "v(v1p1)", "cvctrl"])
+    log = spice.run(lineset.line_deck(header, netlist, fin, 0, f"dc {CVCTRL_AT} ac 1", control=control),
+                    folder, "levels")
+    levels = spice.print_values(log, ["v(v1p9)", "v(v1p1)", "cvctrl"])
     low, high = levels["v(v1p1)"] + lineset.WINDOW_FLOOR, levels["v(v1p9)"]
     setter.window = (low, high)
     cvctrl = levels["cvctrl"]
@@ -263,12 +260,12 @@ def main():
     print(f"cvctrl_ff = {cvctrl * 1e15:.2f}")
     print(f"window_hi_v = {high:.4f}")
     print(f"window_lo_v = {low:.4f}")
-    print(f"cpu_s = {lineset.child_cpu_seconds() - cpu_start:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds() - cpu_start:.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, ValueError) as error:
+    except (SimulationError, bench.BenchError, ValueError) as error:
         print(f"line bench failed: {error}", file=sys.stderr)
         sys.exit(1)

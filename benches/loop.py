@@ -1,5 +1,3 @@
-import csv
-import os
 import sys
 from pathlib import Path
 
@@ -8,7 +6,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rawpi import lineset, measure, spice  # noqa: E402
+from rawpi import bench, lineset, measure, spice  # noqa: E402
 
 RELEASE_OFFSET = -30e-12     # s of half-period delay, line short
 CLOCK_SWING = 0.4           # V peak to peak per side at the source, before 50 ohm
@@ -22,37 +20,13 @@ TARGET_STEPS = 4
 RIPPLE_HZ = 10e6
 # The kit's npn13G2 thermal node can turn NaN at an unlucky time step and stop a
 # run. Such a run is repeated with a slightly smaller maximum step.
-STEP_SCALES = (1.0, 0.93, 0.87)
-TABLE = ROOT / "build" / "rtl" / "fill_table.csv"
-
-
-def environment():
-    env = os.environ
-    try:
-        return {
-            "folder": Path(env["SIGNOFF_DIR"]),
-            "header": env["SIGNOFF_HEADER"],
-            "netlist": env["SIGNOFF_NETLIST"],
-            "fin": float(env.get("SIGNOFF_FIN", "3e9")),
-            "ripple": float(env.get("SIGNOFF_RIPPLE_MV", "0")) * 1e-3,
-            "vdd": float(env["SIGNOFF_VDD"]),
-            "vddl": float(env["SIGNOFF_VDDL"]),
-        }
-    except KeyError as missing:
-        raise SystemExit(f"loop bench needs {missing} from signoff")
+STEP_SCALES = ((1.0, ""), (0.93, ""), (0.87, ""))
 
 
 def cell_bits(code, mode=0):
     """Selects and cell bits of one code from the fill decoder's table."""
-    if not TABLE.is_file():
-        raise SystemExit(f"no fill table {TABLE}: run make table")
-    lines = [line for line in TABLE.read_text().splitlines() if not line.startswith("#")]
-    for row in csv.DictReader(lines):
-        if int(row["mode"]) == mode and int(row["code"]) == code:
-            sel_a, sel_b = int(row["sel_a"]), int(row["sel_b"])
-            cells = [int(row[f"cell{i}"]) for i in range(16)]
-            return sel_a, sel_b, cells
-    raise SystemExit(f"code {code} mode {mode} not in {TABLE}")
+    sel_a, sel_b, cells = bench.fill_table()[(mode, code)]
+    return sel_a, sel_b, list(cells)
 
 
 # RELEASE POINT
@@ -181,7 +155,7 @@ set wr_vecnames
 """
 
 
-def release_deck(env, band, vstart, step_scale=1.0):
+def release_deck(env, band, vstart):
     """The loop released from its operating point with vctrl at the release point."""
     period = 1.0 / env["fin"]
     supply = "dc {vdd}"
@@ -195,7 +169,7 @@ def release_deck(env, band, vstart, step_scale=1.0):
         f"bl_cp_en cp_en 0 {smooth_step(edge_time(round(ENABLE_TIME / period), period), '{vddl}')}",
         "vl_rst_n rst_n 0 {vddl}",
     ])
-    step = period / 50 * step_scale
+    step = period / 50
     control = "\n".join([
         f"tran {step:.4e} {RUN_TIME:.6e} 0 {step:.4e}",
         "let ref = v(xtop.xloop.refp)-v(xtop.xloop.refn)",
@@ -270,9 +244,9 @@ def report(env, wave, cpu):
 
 
 def main():
-    env = environment()
+    env = bench.environment("loop")
     folder = env["folder"]
-    start = lineset.child_cpu_seconds()
+    start = spice.cpu_seconds()
 
     # RELEASE POINT FROM THE LINE
     setter = lineset.LineSetter(folder / "lineset", env["header"], env["netlist"], env["fin"])
@@ -283,16 +257,9 @@ def main():
     print(f"release_offset_ps = {offset * 1e12:.2f}")
 
     # WHOLE LOOP
-    for attempt, scale in enumerate(STEP_SCALES):
-        try:
-            spice.run(release_deck(env, band, vstart, scale), folder, "loop")
-            break
-        except spice.SimulationError as error:
-            if "too small" not in str(error) or attempt == len(STEP_SCALES) - 1:
-                raise
-            print(f"retry with the time step scaled by {STEP_SCALES[attempt + 1]}", file=sys.stderr)
+    spice.run(release_deck(env, band, vstart), folder, "loop", retries=STEP_SCALES)
     wave = measure.read_wrdata(folder / "loop.dat")
-    report(env, wave, lineset.child_cpu_seconds() - start)
+    report(env, wave, spice.cpu_seconds() - start)
 
 
 if __name__ == "__main__":

@@ -18,7 +18,7 @@ vdd vdda 0 {vdd}
 vpfd vpfd 0 {vdd}
 vcp vcp 0 {vdd}
 iref vdda iref dc 100u
-xvref iref vbg v2p0 v1p9 v1p1 vdda 0 vref
+xvref iref vbg v2p0 v1p9 v1p85 v1p25 v1p1 vdda 0 vref
 xrbias vbg vbn vdda 0 rbias
 * estimate: vbn and v1p9 wires across the macro
 cwvbn vbn 0 1p

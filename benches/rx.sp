@@ -15,7 +15,7 @@ Vbias vbias 0 {vdd}
 * BIAS
 * The chip's 100 uA reference feeds vref, and rbias makes vbn from vbg.
 Iref vbias iref 100u
-Xvref iref vbg v2p0 v1p9 v1p1 vbias 0 vref
+Xvref iref vbg v2p0 v1p9 v1p85 v1p25 v1p1 vbias 0 vref
 Xrbias vbg vbn vbias 0 rbias
 * estimated vbn wiring
 Cvbn vbn 0 1p
@@ -41,8 +41,8 @@ Xrx inp inn outp outn auxp auxn vbn vdda 0 rx
 * LOADS
 * C0 and CK at mid window in band 0, and the first divider.
 Vctrl vctrl 0 1.55
-Xc0 outp outn c0p c0n vctrl 0 0 0 vbn vload 0 dstage
-Xck outp outn ckp ckn vctrl 0 0 0 vbn vload 0 dstage
+Xc0 outp outn c0p c0n vctrl 0 0 0 0 vbn vload 0 dstage
+Xck outp outn ckp ckn vctrl 0 0 0 0 vbn vload 0 dstage
 Xdiv auxp auxn d1p d1n vbn vload 0 div2
 * estimated next-stage loads on C0, CK and the divider
 Cc0p c0p 0 40f

@@ -20,7 +20,7 @@ vddl vddl 0 {vddl}
 vdut vdut 0 {vdd}
 vdutl vdutl 0 {vddl}
 iref vdda iref dc 100u
-xvref iref vbg v2p0 v1p9 v1p1 vdda 0 vref
+xvref iref vbg v2p0 v1p9 v1p85 v1p25 v1p1 vdda 0 vref
 xrbias vbg vbn vdda 0 rbias
 * estimate: vbn wire across the macro
 cwvbn vbn 0 1p
@@ -35,12 +35,12 @@ vckp cksp 0 sin({vdd - 0.15} 0.3 {fin} {tclk})
 vckn cksn 0 sin({vdd - 0.15} -0.3 {fin} {tclk})
 rckp cksp ckinp 50
 rckn cksn ckinn 50
-xck ckinp ckinn ckp ckn vctrl band band band vbn vdda 0 dstage
+xck ckinp ckinn ckp ckn vctrl band band band 0 vbn vdda 0 dstage
 vdp dsp 0 sin({vdd - 0.15} 0.3 {1/(tper + beat)} {tdat})
 vdn dsn 0 sin({vdd - 0.15} -0.3 {1/(tper + beat)} {tdat})
 rdp dsp dinp 50
 rdn dsn dinn 50
-xdat dinp dinn dp dn vctrl band band band vbn vdda 0 dstage
+xdat dinp dinn dp dn vctrl band band band 0 vbn vdda 0 dstage
 
 * SAMPLERS
 * xdut2 takes the data inverted, so it decides on a falling data edge

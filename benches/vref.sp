@@ -14,7 +14,7 @@ Vdda vdda 0 DC {vdd} PWL(0 0 {tramp} {vdd} {tstep} {vdd} {tstep+10n} 2.625 {tste
 * The chip's reference current rises with the supply.
 Iref vdda iref DC 100u PWL(0 0 {tramp} 100u)
 
-Xvref iref vbg v2p0 v1p9 v1p1 vdda 0 vref
+Xvref iref vbg v2p0 v1p9 v1p85 v1p25 v1p1 vdda 0 vref
 
 * LOADS (estimates)
 * rbias input and wire on vbg, vmon inputs on v2p0 and v1p1, preset switch on v1p9

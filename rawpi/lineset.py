@@ -1,14 +1,10 @@
-import os
-import re
-import resource
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from rawpi import measure
+from rawpi import measure, spice
+from rawpi.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 LINE = ROOT / "spice" / "line.spice"
@@ -25,16 +21,9 @@ FALSE_POSITION_STEPS = 4
 SECANT_STEPS = 2
 
 OPTIONS = ".option method=trap xmu=0.4 klu rshunt=1e12 gmin=1e-11"
-RETRY = ((1.0, ""), (0.8, "gmin=1e-12"), (0.64, "reltol=5e-4"))
 
-# ngspice says little on failure and often exits 0, so its log is read as well
-FAILURE = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small|"
-                     r"could not be simulated|no such vector|"
-                     r"unknown subckt|could not find", re.IGNORECASE | re.MULTILINE)
-
-
-class SimulationError(RuntimeError):
-    pass
+class NoEdges(SimulationError):
+    """The clock does not reach S4, as in a band far too slow for fin."""
 
 
 @dataclass
@@ -107,7 +96,7 @@ vddl vddl 0 {{vddl}}
 * past any junction limit and the operating point often fails.
 virefsrc irefsrc 0 101
 riref irefsrc iref 1meg
-xvref iref vbg v2p0 v1p9 v1p1 vdda 0 vref
+xvref iref vbg v2p0 v1p9 v1p85 v1p25 v1p1 vdda 0 vref
 xrbias vbg vbn vdda 0 rbias
 * estimate: vbn wire across the macro
 cwvbn vbn 0 1p
@@ -119,10 +108,11 @@ xrx inp inn rxp rxn auxp auxn vbn vdda 0 rx
 xdiv auxp auxn divp divn vbn vdda 0 div2
 
 * LINE
-xline rxp rxn vctrl band0 band1 band2 sela0 sela1 selb0 selb1 ap an bp bn
+xline rxp rxn vctrl band0 band1 band2 fast sela0 sela1 selb0 selb1 ap an bp bn
 + refp refn fbp fbn q1 q2 q3 q4 vbn vdda vddl 0 line
 vvctrl vctrl 0 {vctrl_value}
 {band_lines(band)}
+vfast fast 0 0
 vsela0 sela0 0 {{vdd * {sela0}}}
 vsela1 sela1 0 {{vdd * {sela1}}}
 vselb0 selb0 0 {{vdd * {selb0}}}
@@ -147,66 +137,6 @@ set num_threads=1
 .endc
 .end
 """
-
-
-# RUNNING
-
-def spiceinit(folder):
-    folder = Path(folder)
-    target = folder / ".spiceinit"
-    if not target.exists():
-        source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-        shutil.copy(source, target)
-
-
-def run_deck(folder, name, text):
-    """Run one deck in folder and return its log. Any sign of failure raises.
-
-    A run stopped by a time step too small, in the operating point or in the
-    transient, is run again with other options and a smaller maximum step.
-    The full line stops now and then at one time point for reasons of
-    numerics alone (the same deck fails at the same point with gear or a
-    tighter tolerance), and a smaller step moves the time points.
-    """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    for scale, options in RETRY:
-        retry = text.replace(OPTIONS, f"{OPTIONS} {options}".rstrip())
-        retry = re.sub(r"^tran (\S+) (\S+) 0 (\S+)",
-                       lambda match: f"tran {float(match.group(1)) * scale:.4e} {match.group(2)} 0 "
-                                     f"{float(match.group(3)) * scale:.4e}", retry, flags=re.MULTILINE)
-        deck.write_text(retry)
-        with open(log, "w") as out:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
-                                    stderr=subprocess.STDOUT, env=environment)
-        output = log.read_text(errors="replace")
-        failure = FAILURE.search(output)
-        if result.returncode == 0 and not failure:
-            return output
-        if "timestep too small" not in output.lower():
-            break
-    reason = failure.group(0) if failure else f"exit code {result.returncode}"
-    raise SimulationError(f"{deck}: {reason.strip()}")
-
-
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def print_values(log, names):
-    """Values printed by ngspice as 'name = value', for each name asked."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
-        if not found:
-            raise SimulationError(f"no value for {name} in the log")
-        values[name] = float(found[-1])
-    return values
 
 
 # MEASUREMENT
@@ -276,7 +206,7 @@ def residual(wave, period, start, periods):
         if reference is not None:
             pairs.append(row[-1] - reference)
     if len(pairs) < periods:
-        raise SimulationError(f"only {len(pairs)} whole line edges after {start:.3g} s")
+        raise NoEdges(f"only {len(pairs)} whole line edges after {start:.3g} s")
     return float(np.mean(pairs[-periods:]))
 
 
@@ -300,9 +230,9 @@ class LineSetter:
     def levels(self):
         """Simulated v1p9 and v1p1 from vref: the preset and the window."""
         control = "op\nprint v(v1p9) v(v1p1) v(v2p0) v(vbg) v(vbn)"
-        log = run_deck(self.folder, "lineset_op",
-                       line_deck(self.header, self.netlist, self.fin, 0, 1.9, self.loads, control=control))
-        values = print_values(log, ["v(v1p9)", "v(v1p1)", "v(v2p0)", "v(vbg)", "v(vbn)"])
+        log = spice.run(line_deck(self.header, self.netlist, self.fin, 0, 1.9, self.loads, control=control),
+                        self.folder, "lineset_op")
+        values = spice.print_values(log, ["v(v1p9)", "v(v1p1)", "v(v2p0)", "v(vbg)", "v(vbn)"])
         self.window = (values["v(v1p1)"] + WINDOW_FLOOR, values["v(v1p9)"])
         return values
 
@@ -312,8 +242,8 @@ class LineSetter:
         step = self.period / 50
         name = f"lineset_{self.runs:02d}"
         control = wave_control(stop, step, f"{name}.dat", extra)
-        run_deck(self.folder, name, line_deck(self.header, self.netlist, self.fin, band, vctrl,
-                                              self.loads, control=control))
+        spice.run(line_deck(self.header, self.netlist, self.fin, band, vctrl, self.loads, control=control),
+                  self.folder, name)
         self.runs += 1
         wave = measure.read_wrdata(self.folder / f"{name}.dat", list(WAVES) + list(extra or {}))
         if wave["time"][-1] < stop * 0.999:
@@ -335,7 +265,11 @@ class LineSetter:
         residuals = {}
         for bit in (4, 2, 1):
             trial = band | bit
-            residuals[trial] = self.measure(trial, preset)
+            try:
+                residuals[trial] = self.measure(trial, preset)
+            except NoEdges:
+                # A band far too slow for fin loses the clock along the line. It is long.
+                residuals[trial] = float("inf")
             if residuals[trial] < 0:
                 band = trial
         if band == 0:

@@ -1,22 +1,22 @@
 * Rawpi delay line: C0, S1 to S4, the dummy stage, CK, samplers and tap select
 
-.subckt line inp inn vctrl band0 band1 band2 sela0 sela1 selb0 selb1 ap an bp bn
+.subckt line inp inn vctrl band0 band1 band2 fast sela0 sela1 selb0 selb1 ap an bp bn
 + refp refn fbp fbn q1 q2 q3 q4 vbn vdda vddl vss
 
 * STAGES
 * C0 squares the receiver output so that S1 sees the same edge as every later stage
-xc0 inp inn refp refn vctrl band0 band1 band2 vbn vdda vss dstage
-xs1 refp refn t1p t1n vctrl band0 band1 band2 vbn vdda vss dstage
-xs2 t1p t1n t2p t2n vctrl band0 band1 band2 vbn vdda vss dstage
-xs3 t2p t2n t3p t3n vctrl band0 band1 band2 vbn vdda vss dstage
+xc0 inp inn refp refn vctrl band0 band1 band2 fast vbn vdda vss dstage
+xs1 refp refn t1p t1n vctrl band0 band1 band2 fast vbn vdda vss dstage
+xs2 t1p t1n t2p t2n vctrl band0 band1 band2 fast vbn vdda vss dstage
+xs3 t2p t2n t3p t3n vctrl band0 band1 band2 fast vbn vdda vss dstage
 * S4 is wired inverted onto the feedback port, so t4p is fbn and t4n is fbp
-xs4 t3p t3n fbn fbp vctrl band0 band1 band2 vbn vdda vss dstage
+xs4 t3p t3n fbn fbp vctrl band0 band1 band2 fast vbn vdda vss dstage
 * dummy stage gives S4 the next-stage load that S1 to S3 see
-xs5 fbn fbp dummyp dummyn vctrl band0 band1 band2 vbn vdda vss dstage
+xs5 fbn fbp dummyp dummyn vctrl band0 band1 band2 fast vbn vdda vss dstage
 
 * SAMPLER CLOCK
 * CK copies C0 from the same receiver output, so the samplers clock on C0's edge
-xck inp inn ckp ckn vctrl band0 band1 band2 vbn vdda vss dstage
+xck inp inn ckp ckn vctrl band0 band1 band2 fast vbn vdda vss dstage
 
 * SAMPLERS
 xq1 t1p t1n ckp ckn q1 vbn vdda vddl vss samp

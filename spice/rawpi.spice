@@ -40,7 +40,7 @@ xpi ap an bp bn hcell0 hcell1 hcell2 hcell3 hcell4 hcell5 hcell6 hcell7 hcell8 h
 * estimated wire: interpolator to buffer
 cpip pip vss 10f
 cpin pin vss 10f
-xobuf pip pin sclkp sclkn vbn vdda vss obuf
+xobuf pip pin sclkp sclkn hpreset vbn vdda vss obuf
 
 * LOGIC CLOCK
 xdiv2a auxp auxn d2p d2n vbn vdda vss div2

@@ -12,9 +12,10 @@ C {devices/ipin.sym} -400 -480 0 0 {name=p5 lab=vctrl}
 C {devices/ipin.sym} -400 -450 0 0 {name=p6 lab=band0}
 C {devices/ipin.sym} -400 -420 0 0 {name=p7 lab=band1}
 C {devices/ipin.sym} -400 -390 0 0 {name=p8 lab=band2}
-C {devices/ipin.sym} -400 -360 0 0 {name=p9 lab=vbn}
-C {devices/iopin.sym} -400 -330 0 0 {name=p10 lab=vdda}
-C {devices/iopin.sym} -400 -300 0 0 {name=p11 lab=vss}
+C {devices/ipin.sym} -400 -360 0 0 {name=p12 lab=fast}
+C {devices/ipin.sym} -400 -330 0 0 {name=p9 lab=vbn}
+C {devices/iopin.sym} -400 -300 0 0 {name=p10 lab=vdda}
+C {devices/iopin.sym} -400 -270 0 0 {name=p11 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=outn}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}

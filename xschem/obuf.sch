@@ -8,9 +8,10 @@ C {devices/ipin.sym} -400 -400 0 0 {name=p0 lab=inp}
 C {devices/ipin.sym} -400 -360 0 0 {name=p1 lab=inn}
 C {devices/opin.sym} -400 -320 0 0 {name=p2 lab=outp}
 C {devices/opin.sym} -400 -280 0 0 {name=p3 lab=outn}
-C {devices/ipin.sym} -400 -240 0 0 {name=p4 lab=vbn}
-C {devices/iopin.sym} -400 -200 0 0 {name=p5 lab=vdda}
-C {devices/iopin.sym} -400 -160 0 0 {name=p6 lab=vss}
+C {devices/ipin.sym} -400 -240 0 0 {name=p7 lab=fast}
+C {devices/ipin.sym} -400 -200 0 0 {name=p4 lab=vbn}
+C {devices/iopin.sym} -400 -160 0 0 {name=p5 lab=vdda}
+C {devices/iopin.sym} -400 -120 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1P0 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l100 lab=an}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l101 lab=inp}

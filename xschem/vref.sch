@@ -351,9 +351,13 @@ C {sg13g2_pr/rppd.sym} 960 3120 0 0 {name=RS1 w=2e-6 l=15.2e-6 model=rppd body=v
 C {devices/lab_pin.sym} 960 3090 0 1 {name=l249 lab=v2p0}
 C {devices/lab_pin.sym} 960 3150 0 1 {name=l250 lab=v1p9}
 T {2 kohm units of 0.1 V, fed back at the 1.2 V tap} 1000 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1280 3120 0 0 {name=RS2 w=2e-6 l=15.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1280 3120 0 0 {name=RS2A w=4e-6 l=15.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1280 3090 0 1 {name=l251 lab=v1p9}
-C {devices/lab_pin.sym} 1280 3150 0 1 {name=l252 lab=s1}
+C {devices/lab_pin.sym} 1280 3150 0 1 {name=l252 lab=v1p85}
+C {sg13g2_pr/rppd.sym} 1440 3120 0 0 {name=RS2B w=4e-6 l=15.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1440 3090 0 1 {name=l400 lab=v1p85}
+C {devices/lab_pin.sym} 1440 3150 0 1 {name=l401 lab=s1}
+T {two units of double width in series make one unit with a half tap} 1280 3180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 3120 0 0 {name=RS3 w=2e-6 l=15.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1600 3090 0 1 {name=l253 lab=s1}
 C {devices/lab_pin.sym} 1600 3150 0 1 {name=l254 lab=s2}
@@ -369,9 +373,12 @@ C {devices/lab_pin.sym} 640 3410 0 1 {name=l260 lab=s5}
 C {sg13g2_pr/rppd.sym} 960 3380 0 0 {name=RS7 w=2e-6 l=15.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 960 3350 0 1 {name=l261 lab=s5}
 C {devices/lab_pin.sym} 960 3410 0 1 {name=l262 lab=s6}
-C {sg13g2_pr/rppd.sym} 1280 3380 0 0 {name=RS8 w=2e-6 l=15.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1280 3380 0 0 {name=RS8A w=4e-6 l=15.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1280 3350 0 1 {name=l263 lab=s6}
-C {devices/lab_pin.sym} 1280 3410 0 1 {name=l264 lab=fb}
+C {devices/lab_pin.sym} 1280 3410 0 1 {name=l264 lab=v1p25}
+C {sg13g2_pr/rppd.sym} 1440 3380 0 0 {name=RS8B w=4e-6 l=15.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1440 3350 0 1 {name=l402 lab=v1p25}
+C {devices/lab_pin.sym} 1440 3410 0 1 {name=l403 lab=fb}
 C {sg13g2_pr/rppd.sym} 1600 3380 0 0 {name=RS9 w=2e-6 l=15.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1600 3350 0 1 {name=l265 lab=fb}
 C {devices/lab_pin.sym} 1600 3410 0 1 {name=l266 lab=v1p1}
@@ -412,6 +419,8 @@ C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=iref}
 C {devices/opin.sym} -400 -560 0 0 {name=p2 lab=vbg}
 C {devices/opin.sym} -400 -520 0 0 {name=p3 lab=v2p0}
 C {devices/opin.sym} -400 -480 0 0 {name=p4 lab=v1p9}
-C {devices/opin.sym} -400 -440 0 0 {name=p5 lab=v1p1}
-C {devices/iopin.sym} -400 -400 0 0 {name=p6 lab=vdda}
-C {devices/iopin.sym} -400 -360 0 0 {name=p7 lab=vss}
+C {devices/opin.sym} -400 -440 0 0 {name=p8 lab=v1p85}
+C {devices/opin.sym} -400 -400 0 0 {name=p9 lab=v1p25}
+C {devices/opin.sym} -400 -360 0 0 {name=p5 lab=v1p1}
+C {devices/iopin.sym} -400 -320 0 0 {name=p6 lab=vdda}
+C {devices/iopin.sym} -400 -280 0 0 {name=p7 lab=vss}
