@@ -38,9 +38,16 @@ module rawpi_fill (
     assign later_on_b = interval[0];
 
     // TAP SELECT
-    // The 2-bit sum wraps interval 7 from t9 back to t1.
-    assign sel_a = interval[2:1];
-    assign sel_b = interval[2:1] + {1'b0, interval[0]};
+    // Tap pair index, even taps on A and odd taps on B. The 2-bit sum wraps interval 7 from t9 back to t1.
+    logic [1:0] pair_a;
+    logic [1:0] pair_b;
+
+    assign pair_a = interval[2:1];
+    assign pair_b = interval[2:1] + {1'b0, interval[0]};
+
+    // Gray code, so that a step to the next tap changes one select bit
+    assign sel_a = pair_a ^ {1'b0, pair_a[1]};
+    assign sel_b = pair_b ^ {1'b0, pair_b[1]};
 
     // CELL STATES
     for (genvar i = 0; i < 16; i++) begin : gen_cell

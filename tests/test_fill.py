@@ -22,11 +22,18 @@ def table(tmp_path_factory):
 
 # REFERENCE RULES
 
+# Gray select values: sel_a t2 00, t4 01, t6 11, t8 10 and sel_b t1 00, t3 01, t5 11, t7 10
+SELECT_A = {2: 0b00, 4: 0b01, 6: 0b11, 8: 0b10}
+SELECT_B = {1: 0b00, 3: 0b01, 5: 0b11, 7: 0b10}
+TAP_A = {value: tap for tap, value in SELECT_A.items()}
+TAP_B = {value: tap for tap, value in SELECT_B.items()}
+
+
 def tap_select(tap):
     """(mux, select value) for tap 1 to 8: even taps go through A, odd taps through B."""
     if tap % 2 == 0:
-        return "a", tap // 2 - 1
-    return "b", (tap - 1) // 2
+        return "a", SELECT_A[tap]
+    return "b", SELECT_B[tap]
 
 
 def expected_row(mode, code):
@@ -48,8 +55,8 @@ def expected_row(mode, code):
 
 def cell_taps(row):
     """The tap that each cell steers to, read back from its physical state and the selects."""
-    tap_a = 2 * row["sel_a"] + 2
-    tap_b = 2 * row["sel_b"] + 1
+    tap_a = TAP_A[row["sel_a"]]
+    tap_b = TAP_B[row["sel_b"]]
     return [tap_b if row[f"cell{index}"] ^ (index % 2) else tap_a for index in range(16)]
 
 
@@ -81,6 +88,15 @@ def test_corner_codes(table):
     assert cell_taps(table[(1, 112)]) == [8] * 16
     assert table[(1, 127)]["sel_b"] == 0
     assert cell_taps(table[(1, 127)]).count(1) == 15
+
+
+def test_gray_selects(table):
+    # Interval k uses t(k+1) and t(k+2), and one select bit changes at each boundary.
+    selects = [(table[(0, 16 * interval)]["sel_a"], table[(0, 16 * interval)]["sel_b"]) for interval in range(8)]
+    assert selects == [(0, 0), (0, 1), (1, 1), (1, 3), (3, 3), (3, 2), (2, 2), (2, 0)]
+    for interval in range(8):
+        before, after = selects[interval], selects[(interval + 1) % 8]
+        assert bin(before[0] ^ after[0]).count("1") + bin(before[1] ^ after[1]).count("1") == 1
 
 
 def test_mirrored_state_balance(table):
