@@ -3,7 +3,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists table test loop check plots clean
+.PHONY: all netlists table slew test loop check plots clean
 
 all: netlists table
 
@@ -18,8 +18,14 @@ build/xschem/%.spice: xschem/%.sch
 # FILL TABLE
 table: build/rtl/fill_table.csv
 
-build/rtl/fill_table.csv: rtl/rawpi_fill.sv tools/fill_table.py
+build/rtl/fill_table.csv: rtl/rawpi_fill.sv tools/fill_table.py rawpi/icarus.py
 	$(PYTHON) tools/fill_table.py $@
+
+# PHASE WRITE FROM 15 TO 79 FOR THE BUFFER BENCH
+slew: build/rtl/slew_15_79.csv
+
+build/rtl/slew_15_79.csv: $(wildcard rtl/*.sv) tools/slew_trace.py rawpi/icarus.py
+	$(PYTHON) tools/slew_trace.py --start 15 --end 79 $@
 
 # TESTS
 test: all

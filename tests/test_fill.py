@@ -7,7 +7,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 TOOL = ROOT / "tools" / "fill_table.py"
-MIRRORED_ORDER = [0, 15, 14, 1, 2, 13, 12, 3, 4, 11, 10, 5, 6, 9, 8, 7]
+sys.path.insert(0, str(ROOT / "tests" / "logic"))
+
+import fillcheck  # noqa: E402
 
 
 @pytest.fixture(scope="module")
@@ -20,44 +22,16 @@ def table(tmp_path_factory):
     return {(row["mode"], row["code"]): row for row in rows}
 
 
-# REFERENCE RULES
-
-# Gray select values: sel_a t2 00, t4 01, t6 11, t8 10 and sel_b t1 00, t3 01, t5 11, t7 10
-SELECT_A = {2: 0b00, 4: 0b01, 6: 0b11, 8: 0b10}
-SELECT_B = {1: 0b00, 3: 0b01, 5: 0b11, 7: 0b10}
-TAP_A = {value: tap for tap, value in SELECT_A.items()}
-TAP_B = {value: tap for tap, value in SELECT_B.items()}
-
-
-def tap_select(tap):
-    """(mux, select value) for tap 1 to 8: even taps go through A, odd taps through B."""
-    if tap % 2 == 0:
-        return "a", SELECT_A[tap]
-    return "b", SELECT_B[tap]
-
-
 def expected_row(mode, code):
-    interval, weight = divmod(code, 16)
-    earlier = interval + 1
-    later = (interval + 1) % 8 + 1
-    row = {"mode": mode, "code": code}
-    for tap in (earlier, later):
-        mux, value = tap_select(tap)
-        row[f"sel_{mux}"] = value
-
-    filled = MIRRORED_ORDER[:weight] if mode == 0 else list(range(weight))
-    for index in range(16):
-        on_b = tap_select(later if index in filled else earlier)[0] == "b"
-        right = on_b if index % 2 == 0 else not on_b
-        row[f"cell{index}"] = int(right)
+    sel_a, sel_b, cells = fillcheck.expected(code, mode)
+    row = {"mode": mode, "code": code, "sel_a": sel_a, "sel_b": sel_b}
+    row.update({f"cell{index}": state for index, state in enumerate(cells)})
     return row
 
 
 def cell_taps(row):
     """The tap that each cell steers to, read back from its physical state and the selects."""
-    tap_a = TAP_A[row["sel_a"]]
-    tap_b = TAP_B[row["sel_b"]]
-    return [tap_b if row[f"cell{index}"] ^ (index % 2) else tap_a for index in range(16)]
+    return fillcheck.cell_taps(row["sel_a"], row["sel_b"], [row[f"cell{index}"] for index in range(16)])
 
 
 # TABLE

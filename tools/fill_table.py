@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 import argparse
 import re
-import shutil
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from rawpi import icarus  # noqa: E402
+
 SOURCE = ROOT / "rtl" / "rawpi_fill.sv"
 CODES = 128
 MODES = 2
@@ -44,26 +45,11 @@ def fail(message):
     sys.exit(1)
 
 
-def run(command, folder):
-    try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=120)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        fail(f"{command[0]} did not run: {error}")
-    if done.returncode != 0:
-        fail(f"{command[0]} exited with {done.returncode}\n{done.stdout}{done.stderr}")
-    return done.stdout
-
-
 def simulate():
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            fail(f"{tool} not found")
-
-    with tempfile.TemporaryDirectory(prefix="fill_table_") as folder:
-        bench = Path(folder) / "fill_table_tb.sv"
-        bench.write_text(TESTBENCH)
-        run(["iverilog", "-g2012", "-o", "fill_table.vvp", "-s", "fill_table_tb", str(SOURCE), str(bench)], folder)
-        return run(["vvp", "-n", "fill_table.vvp"], folder)
+    try:
+        return icarus.simulate(TESTBENCH, "fill_table_tb", [SOURCE], timeout=120)
+    except icarus.IcarusError as error:
+        fail(str(error))
 
 
 def parse(output):
