@@ -1,0 +1,1 @@
+"""Cases closed around the phase-domain plant."""
