@@ -14,7 +14,7 @@ sys.path.insert(0, str(CASES))
 from rawpi import spice  # noqa: E402
 
 TOP = "rawpi_ctrl"
-MODULES = ["reset_case", "slew_cases", "plant_cases"]
+MODULES = ["reset_case", "stub_cases", "plant_cases"]
 RESET_CASE = "reset_unknowns"
 SEED = 1
 

@@ -63,7 +63,8 @@ class Harness:
 
     With a plant, the samplers and vmon flags come from the plant, which runs one
     logic cycle with the band, preset and cp_en that the logic drives. Without one,
-    the samplers read t1 to t4 low and vmon is quiet.
+    the samplers give samples (t1 in bit 0), or what sampler returns for the
+    outputs, and vmon is quiet.
     """
 
     def __init__(self, dut, plant=None):
@@ -74,6 +75,7 @@ class Harness:
         self.registers = {PHASE: 0, CONTROL: 0}
         self.phase_before = 0        # phase register as the slew saw it at the last edge
         self.samples = 0             # samplers without a plant
+        self.sampler = None          # or a function of the outputs that gives them
         self.cycles = 0
         self.last = None
         self.observation = None
@@ -102,7 +104,7 @@ class Harness:
     def drive(self):
         dut = self.dut
         if self.plant is None:
-            dut.samp.value = self.samples
+            dut.samp.value = self.sampler(self.last) if self.sampler else self.samples
             return
         out = self.last
         observation = self.plant.logic_cycle(out.band, out.preset, out.cp_en)

@@ -1,4 +1,4 @@
-"""Register port, code slew and selects against cell states, with the samplers held low."""
+"""Register port, search rule, code slew and selects against cell states, with scripted samplers and no plant."""
 import cocotb
 
 import fillcheck
@@ -65,6 +65,58 @@ async def started(dut, name):
     watch = SlewWatch(harness)
     await harness.run(4)
     return checks, harness, watch
+
+
+def tap_samples(delay):
+    """samp (t1 in bit 0) for a line delay in periods, each tap sampled on C0's rising edge."""
+    value = 0
+    for tap in range(1, 5):
+        if (-tap * delay / 4) % 1.0 < 0.5:
+            value |= 1 << (tap - 1)
+    return value
+
+
+class ScriptedLine:
+    """Samplers of a line with a fixed delay per band at the preset, and locked once released.
+
+    Probes are counted from the first cycle at band 4, where every search starts. flips
+    maps a probe step (0, 1, ...) to the cycles after its band change in which t4 reads
+    inverted. The sequencer votes on what the samplers gave 6 to 9 cycles after the change.
+    """
+
+    def __init__(self, delays, flips=None):
+        self.delays = delays
+        self.flips = flips or {}
+        self.probes = []
+        self.since = 0
+
+    def __call__(self, out):
+        if not out.preset:
+            return 0
+        value = tap_samples(self.delays[out.band])
+        if not self.probes and out.band != 4:
+            return value
+        if not self.probes or out.band != self.probes[-1]:
+            self.probes.append(out.band)
+            self.since = 0
+        else:
+            self.since += 1
+        if self.since in self.flips.get(len(self.probes) - 1, ()):
+            value ^= 0b1000
+        return value
+
+
+async def search(harness, line, limit=80):
+    """Restart the search with a scripted line: (bands probed, band released, or None on search failed)."""
+    harness.sampler = line
+    harness.write(CONTROL, 0x20)
+    restarted = await harness.run_until(lambda out: out.preset and out.band == 4 and not out.status[2], 4)
+    if restarted is None:
+        return line.probes, "no restart"
+    taken = await harness.run_until(lambda out: out.cp_en or out.status[2], limit)
+    if taken is None:
+        return line.probes, "no end"
+    return line.probes, harness.last.band if harness.last.cp_en else None
 
 
 # CASES
@@ -195,4 +247,62 @@ async def fill_mode_switch(dut):
     await move(harness, watch, checks, 30)
     checks.expect(harness.registers[CONTROL] & 1 == 0, "mirrored fill again")
     finish_slew(watch, checks)
+    checks.finish()
+
+
+# Delays at the preset in periods. Bands 4 to 7 pass one period, and band 4 and
+# band 5 alias so that t4 reads low (design review R1).
+ALIASED = [0.30, 0.38, 0.46, 0.56, 1.2, 1.45, 1.7, 2.1]
+SHORT_TO_5 = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.56, 0.70]
+
+
+@cocotb.test()
+async def search_rule(dut):
+    """The band search against scripted sampler readings: all four taps, majority and ties."""
+    checks = Checks(dut, "search_rule")
+    harness = Harness(dut)
+    await harness.start()
+    await harness.run_until(lambda out: out.locked, 200)
+
+    checks.expect(tap_samples(1.2) == 0b0110 and tap_samples(0.56) == 0b1000, "scripted taps")
+    probes, band = await search(harness, ScriptedLine(ALIASED))
+    checks.expect((probes, band) == ([4, 2, 3], 2), f"aliased line: probes {probes}, released {band}")
+    locked = await harness.run_until(lambda out: out.locked, 40)
+    checks.expect(locked is not None, "lock after the aliased search")
+
+    # one wrong vote in every step changes nothing
+    flips = {0: (6,), 1: (9,), 2: (7,)}
+    probes, band = await search(harness, ScriptedLine(ALIASED, flips))
+    checks.expect((probes, band) == ([4, 2, 3], 2), f"one wrong vote a step: probes {probes}, released {band}")
+    probes, band = await search(harness, ScriptedLine(SHORT_TO_5, {0: (8,), 1: (6,), 2: (9,)}))
+    checks.expect((probes, band) == ([4, 6, 5], 5), f"short line: probes {probes}, released {band}")
+
+    # a tie of two short and two long votes reads long
+    probes, band = await search(harness, ScriptedLine(SHORT_TO_5, {0: (6, 9)}))
+    checks.expect((probes, band) == ([4, 2, 3], 3), f"tied votes at band 4: probes {probes}, released {band}")
+
+    # wrong votes outside the vote window are not counted
+    probes, band = await search(harness, ScriptedLine(SHORT_TO_5, {0: (0, 1, 2, 3, 4, 5, 10, 11)}))
+    checks.expect((probes, band) == ([4, 6, 5], 5), f"flips outside the votes: probes {probes}, released {band}")
+    checks.finish()
+
+
+@cocotb.test()
+async def search_band_zero(dut):
+    """A search that ends at band 0 probes it, and a long band 0 sets search failed."""
+    checks = Checks(dut, "search_band_zero")
+    harness = Harness(dut)
+    await harness.start()
+    await harness.run_until(lambda out: out.locked, 200)
+
+    probes, band = await search(harness, ScriptedLine([0.45] + [0.6] * 7))
+    checks.expect((probes, band) == ([4, 2, 1, 0], 0), f"band 0 alone short: probes {probes}, released {band}")
+
+    start = harness.cycles
+    probes, band = await search(harness, ScriptedLine([0.6] * 8))
+    checks.expect((probes, band) == ([4, 2, 1, 0], None), f"every band long: probes {probes}, released {band}")
+    checks.expect(harness.cycles - start <= 4 * 12 + 6, f"search failed after {harness.cycles - start} cycles")
+    await harness.run(100)
+    out = harness.last
+    checks.expect(out.status[2] and out.preset and not out.cp_en, "parked at the preset after band 0 read long")
     checks.finish()
