@@ -17,6 +17,8 @@ TOP = "rawpi_ctrl"
 MODULES = ["reset_case", "stub_cases", "plant_cases"]
 RESET_CASE = "reset_unknowns"
 SEED = 1
+# The plant's NumPy runs inside the simulator, and one thread keeps it to one core.
+THREADS = {name: "1" for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS")}
 
 
 class BenchError(RuntimeError):
@@ -107,7 +109,7 @@ def simulate(folder, modules, only=None):
         runner.build(sources=sources, hdl_toplevel=TOP, build_args=["-g2012"], build_dir=build,
                      timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
         results = runner.test(test_module=modules, hdl_toplevel=TOP, build_dir=build, test_dir=folder,
-                              seed=SEED, test_filter=only, extra_env={"RAWPI_CHECKS": str(checks)},
+                              seed=SEED, test_filter=only, extra_env={"RAWPI_CHECKS": str(checks), **THREADS},
                               results_xml=str(folder / "results.xml"), log_file=folder / "sim.log")
     except (SystemExit, Exception) as error:
         raise BenchError(f"the simulation did not run: {error!r}")

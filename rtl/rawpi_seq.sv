@@ -167,6 +167,8 @@ module rawpi_seq (
                     attempts_next = 2'd0;
                 end else if (harmonic_seen || timer == 8'(LOCK_TIMEOUT - 1))
                     attempt_failed = 1'b1;
+                else
+                    track = !force_band && (up_seen || down_seen);
             end
 
             LOCKED: begin
@@ -176,20 +178,24 @@ module rawpi_seq (
                 end else if (wrong_seen || trip_seen) begin
                     restart_search = 1'b1;
                     lost_next      = 1'b1;
-                end else if (!force_band && up_seen) begin
-                    // up asks for a shorter band
-                    track = 1'b1;
-                    if (band != 3'd0)
-                        band_next = band - 3'd1;
-                end else if (!force_band && down_seen) begin
-                    track = 1'b1;
-                    if (band != 3'd7)
-                        band_next = band + 3'd1;
-                end
+                end else
+                    track = !force_band && (up_seen || down_seen);
             end
 
             default: ;  // PARKED waits for a restart
         endcase
+
+        // BAND TRACKING
+        // up asks for a shorter band and down for a longer one. The lock wait tracks
+        // too, because the samplers decide a little after C0's edge, so a probe can
+        // read short for a band whose delay at the preset is a few ps above half a
+        // period, and the loop would then need vctrl above the upper trip.
+        if (track) begin
+            if (up_seen && band != 3'd0)
+                band_next = band - 3'd1;
+            else if (down_seen && !up_seen && band != 3'd7)
+                band_next = band + 3'd1;
+        end
 
         if (attempt_failed) begin
             if (attempts == 2'(ATTEMPTS - 1))
@@ -226,7 +232,8 @@ module rawpi_seq (
         end
     end
 
-    // Every consecutive count starts again in a new state and after a band step.
+    // Every consecutive count starts again in a new state, and the lock and window
+    // counts also after a band step.
     logic fresh;
 
     assign fresh = state_next != state || restart_search;
@@ -240,12 +247,12 @@ module rawpi_seq (
         down_next     = window_down ? down_count + 3'd1 : 3'd0;
 
         if (fresh) begin
-            good_next     = 5'd0;
             wrong_next    = 2'd0;
             harmonic_next = 2'd0;
             trip_next     = 5'd0;
         end
         if (fresh || track) begin
+            good_next = 5'd0;
             up_next   = 3'd0;
             down_next = 3'd0;
         end

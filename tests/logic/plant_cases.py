@@ -4,7 +4,8 @@ import cocotb
 from harness import CONTROL, STATUS, Checks, Harness
 
 BANDS = 8
-PROBE_CYCLES = 4             # logic cycles at the preset before a probe plant's delay is read
+PROBE_CYCLES = 4             # logic cycles at the preset before a probe plant reads a band
+PROBE_READS = 4
 SEARCH_CYCLES = 2 + 4 * 12   # reset release and four probe steps
 LOCK_WAIT = 256
 ATTEMPT_CYCLES = SEARCH_CYCLES + LOCK_WAIT
@@ -23,17 +24,29 @@ def model():
 # REFERENCE FROM THE PLANT
 
 def preset_probe(table, fin, temperature=27.0):
-    """[(delay at the preset, samples)] of every band, from a plant of its own."""
+    """[(delay at the preset, set of samples read)] of every band, from a plant of its own."""
     probe = model().Plant(table, fin=fin, temperature=temperature, seed=99)
     result = []
     for band in range(BANDS):
         for _ in range(PROBE_CYCLES):
-            observation = probe.logic_cycle(band, 1, 0)
-        result.append((probe.delay, tuple(observation.samples)))
+            probe.logic_cycle(band, 1, 0)
+        reads = {tuple(probe.logic_cycle(band, 1, 0).samples) for _ in range(PROBE_READS)}
+        result.append((probe.delay, reads))
     return result
 
 
-def search_band(probe, fin):
+def steady(probe):
+    """Whether every band read the same samples each time, so no tap edge sits in the metastable window."""
+    return all(len(reads) == 1 for _, reads in probe)
+
+
+def probe_band(probe):
+    """The band that the search must keep: the highest whose probe reads short, t1 to t4 low."""
+    short = [band for band, (_, reads) in enumerate(probe) if reads == {(0, 0, 0, 0)}]
+    return max(short) if short else None
+
+
+def delay_band(probe, fin):
     """The highest band whose delay at the preset is below half a period, or None."""
     short = [band for band, (delay, _) in enumerate(probe) if delay < 0.5 / fin]
     return max(short) if short else None
@@ -43,9 +56,13 @@ def t4_alone_band(probe):
     """The band that a binary search would keep if a probe read t4 alone."""
     result = 0
     for bit in (4, 2, 1):
-        if probe[result | bit][1][3] == 0:
+        if next(iter(probe[result | bit][1]))[3] == 0:
             result |= bit
     return result
+
+
+def delays_ps(probe):
+    return [round(delay * 1e12, 2) for delay, _ in probe]
 
 
 class PlantCase:
@@ -64,6 +81,7 @@ class PlantCase:
         self.previous = None
         self.trips = 0               # cycles with a vmon trip flag while locked
         self.harmonic = 0            # cycles with t2 high while cp_en is high
+        self.band_steps = []         # (cycle, band before, band after) with the loop closed
 
     def watch(self, out):
         before = self.previous
@@ -76,7 +94,21 @@ class PlantCase:
             self.trips += 1
         if observation is not None and out.cp_en and observation.samples[1]:
             self.harmonic += 1
+        if before is not None and before.cp_en and out.cp_en and out.band != before.band:
+            self.band_steps.append((self.harness.cycles, before.band, out.band))
         self.previous = out
+
+    async def restart(self):
+        """Write the restart bit and wait until the sequencer presets the line."""
+        self.harness.write(CONTROL, 0x20)
+        landed = await self.until(lambda out: out.preset, 4)
+        self.expect(landed is not None, "no preset after a restart")
+
+    def replace_plant(self, fin, seed=1):
+        """A fresh plant at fin, as after a power-up of the analog part."""
+        self.fin = fin
+        self.plant = model().Plant(self.table, fin=fin, seed=seed)
+        self.harness.plant = self.plant
 
     @property
     def period(self):
@@ -103,7 +135,8 @@ class PlantCase:
         return taken
 
     async def expect_hold(self, cycles, what):
-        """Lock held for cycles with no lock lost, no failure and the line at half a period."""
+        """Lock held for cycles with no lock lost and no failure, the line at half a period
+        and vctrl inside the window (no vmon flag)."""
         drops = self.lock_drops
         await self.run(cycles)
         locked, lost, failed, _ = self.status()
@@ -112,27 +145,38 @@ class PlantCase:
         error = self.plant.phase_error
         self.expect(abs(error) < PHASE_TOLERANCE * self.period,
                     f"{what}: phase error {error * 1e12:.2f} ps once locked")
+        flags = self.harness.observation
+        self.expect(not (flags.hi or flags.lo or flags.up or flags.down),
+                    f"{what}: vctrl {self.plant.vctrl:.3f} V outside the window")
 
     def finish(self):
         self.checks.figures.update({"releases": self.releases, "lock_drops": self.lock_drops,
-                                    "vctrl": self.plant.vctrl, "phase_error_ps": self.plant.phase_error * 1e12})
+                                    "band_steps": self.band_steps, "vctrl": self.plant.vctrl,
+                                    "phase_error_ps": self.plant.phase_error * 1e12})
         self.checks.finish()
 
 
 # COLD START
 
 async def cold_start(dut, corner, fin, name=None):
+    """From reset: the search keeps the band that the probes must give, one attempt locks,
+    and lock holds inside the window."""
     name = name or f"cold_start_{corner}_{fin / 1e9:.1f}ghz"
     case = PlantCase(dut, name, corner, fin)
     probe = preset_probe(case.table, fin)
-    expected = search_band(probe, fin)
-    case.checks.figures["preset_delays_ps"] = [round(delay * 1e12, 2) for delay, _ in probe]
-    case.expect(expected is not None, "some band is short at the preset")
+    expected = probe_band(probe)
+    by_delay = delay_band(probe, fin)
+    case.checks.figures.update({"preset_delays_ps": delays_ps(probe), "probe_band": expected})
+    case.expect(steady(probe), "no band at the preset within the samplers' metastable window")
+    # The samplers decide a few ps after C0's edge, so a band up to that much longer
+    # than half a period at the preset reads short.
+    case.expect(expected is not None and expected - by_delay in (0, 1),
+                f"probes keep band {expected}, half a period lies above band {by_delay} at the preset")
 
     await case.start()
     taken = await case.expect_lock(LOCK_BOUND, "cold start")
     case.expect([band for _, band in case.releases] == [expected],
-                f"released in bands {case.releases}, the search rule gives {expected}")
+                f"released in bands {case.releases}, the probes give {expected}")
     if taken is not None:
         case.checks.figures["lock_cycles"] = taken
         case.checks.figures["cold_start_us"] = taken * 32 / fin * 1e6
@@ -158,6 +202,7 @@ async def cold_start_slow_2ghz(dut):
 
 @cocotb.test()
 async def cold_start_slow_3ghz(dut):
+    """Also design review R1: the slow corner at 3 GHz from reset."""
     (await cold_start(dut, "slow", 3.0e9))[0].finish()
 
 
@@ -172,88 +217,129 @@ async def cold_start_fast_3ghz(dut):
 
 
 @cocotb.test()
+async def cold_start_slow_2g7(dut):
+    """Design review R1: the slow corner at 2.7 GHz from reset."""
+    (await cold_start(dut, "slow", 2.7e9))[0].finish()
+
+
+@cocotb.test()
 async def aliased_probe_slow(dut):
-    """Design review R1: slow corner from reset at 2.7 GHz, where a long band aliases on t4."""
-    case, probe, expected = await cold_start(dut, "slow", 2.7e9, name="aliased_probe_slow")
+    """Design review R1 with the plant: the slow corner where band 4, the first probe, is 1.15
+    periods long at the preset and t4 reads low. Above 3 GHz with today's slow table, because
+    in 2 to 3 GHz no band that the search probes passes one period."""
+    table = model().load_table("slow")
+    fin = 1.15 / preset_probe(table, 3.0e9)[4][0]
+    case, probe, expected = await cold_start(dut, "slow", fin, name="aliased_probe_slow")
     aliased = t4_alone_band(probe)
-    case.checks.figures["t4_alone_band"] = aliased
-    case.expect(aliased != expected, f"a t4-alone probe would also keep band {expected}, so nothing aliases")
+    case.checks.figures.update({"fin_ghz": fin / 1e9, "t4_alone_band": aliased})
+    case.expect(next(iter(probe[4][1])) == (0, 1, 1, 0), f"band 4 reads {probe[4][1]}, expected t2 and t3 high")
+    case.expect(aliased != expected, f"a t4-alone probe would also keep band {expected}")
     case.finish()
 
 
 # LOCK AT A BAND EDGE
 
-@cocotb.test()
-async def band_edge_lock(dut):
-    """Design review R3: half a period 1% above a band's delay at the preset, so lock sits at the
-    short end of the band, vmon asks for a shorter band and the logic steps one band in lock."""
-    table = model().load_table("typ")
-    probe = preset_probe(table, 3.0e9)
-    edges = [(0.5 / (delay * 1.01), band) for band, (delay, _) in enumerate(probe) if band > 0]
-    candidates = sorted((abs(fin - 2.5e9), fin, band) for fin, band in edges if 2.0e9 <= fin <= 3.0e9)
-    _, fin, band = candidates[0] if candidates else (None, 2.5e9, None)
-    case = PlantCase(dut, "band_edge_lock", "typ", fin)
-    if not case.expect(band is not None, "a band edge between 2 and 3 GHz"):
-        case.finish()
-        return
-    case.checks.figures.update({"fin_ghz": fin / 1e9, "edge_band": band})
+async def band_edges(dut, corner):
+    """Design review R3: half a period placed from 2 ps above to 7.5 ps below each band's delay
+    at the preset, at every band edge inside 2 to 3 GHz. Each start must lock in one attempt
+    and settle inside the window, by a band step where the edge needs one."""
+    case = PlantCase(dut, f"band_edges_{corner}", corner, 2.5e9)
+    probe = preset_probe(case.table, 3.0e9)
+    points = []
+    for band in range(1, BANDS):
+        for excess in (-2e-12, 0.0, 2e-12, 4e-12, 6e-12, 7e-12, 7.5e-12):
+            fin = 0.5 / (probe[band][0] - excess)
+            if 2.0e9 <= fin <= 3.0e9:
+                points.append((band, excess, fin))
+    case.checks.figures["points"] = len(points)
+    case.expect(len(points) >= 10, f"only {len(points)} band edge points in 2 to 3 GHz")
 
     await case.start()
-    taken = await case.expect_lock(LOCK_BOUND, "band edge")
-    case.expect([released for _, released in case.releases] == [band],
-                f"released in {case.releases}, expected band {band}")
-    if taken is not None:
-        case.expect(case.harness.observation.up, f"vmon up not asserted at lock (vctrl {case.plant.vctrl:.3f} V)")
-        stepped = await case.until(lambda out: out.band == band - 1, 32)
-        case.expect(stepped is not None, f"no step to band {band - 1} in lock")
-        await case.expect_hold(HOLD, "band edge")
-        observation = case.harness.observation
-        case.expect(not observation.up and not observation.down,
-                    f"vctrl {case.plant.vctrl:.3f} V outside the window after the step")
-        case.expect(case.trips == 0, f"vmon tripped in {case.trips} cycles in lock")
+    results = []
+    for band, excess, fin in points:
+        case.replace_plant(fin, seed=len(results) + 1)
+        releases = len(case.releases)
+        await case.restart()
+        taken = await case.until(lambda out: out.locked and out.band in (band - 1, band), LOCK_BOUND)
+        what = f"band {band} edge, {excess * 1e12:+.1f} ps, {fin / 1e9:.4f} GHz"
+        case.expect(taken is not None, f"{what}: no lock in band {band - 1} or {band} within {LOCK_BOUND} cycles")
+        case.expect(len(case.releases) == releases + 1, f"{what}: {len(case.releases) - releases} releases")
+        if taken is not None:
+            await case.expect_hold(64, what)
+        results.append((band, round(excess * 1e12, 1), round(fin / 1e9, 4), taken, case.harness.last.band,
+                        round(case.plant.vctrl, 3)))
+    case.checks.figures["results"] = results
+    return case
+
+
+@cocotb.test()
+async def band_edges_typ(dut):
+    (await band_edges(dut, "typ")).finish()
+
+
+@cocotb.test()
+async def band_edges_slow(dut):
+    (await band_edges(dut, "slow")).finish()
+
+
+# FREQUENCY STEPS
+
+@cocotb.test()
+async def frequency_step_tracked(dut):
+    """A phase-continuous step from 2 to 3 GHz while locked. Band tracking follows it: the band
+    steps to where the probes at 3 GHz would put it, or one below, and lock holds."""
+    case = PlantCase(dut, "frequency_step_tracked", "typ", 2.0e9)
+    expected = probe_band(preset_probe(case.table, 3.0e9))
+    await case.start()
+    if await case.expect_lock(LOCK_BOUND, "lock at 2 GHz") is not None:
+        await case.run(64)
+        case.plant.set_frequency(3.0e9)
+        case.fin = 3.0e9
+        await case.expect_hold(HOLD, "after the step to 3 GHz")
+        band = case.harness.last.band
+        case.expect(band in (expected - 1, expected), f"band {band} at 3 GHz, the probes give {expected}")
+        case.expect(len(case.releases) == 1, f"{len(case.releases)} releases")
     case.finish()
 
 
-# LOSS OF LOCK
-
-async def frequency_step(dut, name):
+async def frequency_jump(dut, name):
+    """Lock at 2 GHz in band 3, then jump to where half a period is 1.1 times band 0's delay at
+    the preset, above 4 GHz at typ. Band 3 cannot get below two thirds of the new period, so t3
+    reads high for longer than band tracking takes: lock lost, a new search and lock in band 0."""
     case = PlantCase(dut, name, "typ", 2.0e9)
-    probe = preset_probe(case.table, 3.0e9)
-    expected = search_band(probe, 3.0e9)
+    target = 0.5 / (1.1 * preset_probe(case.table, 3.0e9)[0][0])
+    expected = probe_band(preset_probe(case.table, target))
+    case.checks.figures.update({"jump_ghz": target / 1e9, "probe_band": expected})
     await case.start()
-    taken = await case.expect_lock(LOCK_BOUND, "lock at 2 GHz")
-    if taken is None:
+    if await case.expect_lock(LOCK_BOUND, "lock at 2 GHz") is None:
         return case
     await case.run(64)
 
-    case.plant.set_frequency(3.0e9)
-    case.fin = 3.0e9
+    case.plant.set_frequency(target)
+    case.fin = target
     lost = await case.until(lambda out: out.status[1], 64)
-    case.expect(lost is not None, "lock lost not flagged after the step to 3 GHz")
-    relocked = await case.expect_lock(LOCK_BOUND, "relock at 3 GHz")
+    case.expect(lost is not None, f"lock lost not flagged after the jump to {target / 1e9:.2f} GHz")
+    relocked = await case.expect_lock(LOCK_BOUND + 4, "relock")
     if relocked is not None:
         case.checks.figures["relock_cycles"] = relocked
         case.expect(case.releases[-1][1] == expected,
-                    f"relocked in band {case.releases[-1][1]}, the search rule gives {expected}")
+                    f"relocked in band {case.releases[-1][1]}, the probes give {expected}")
+        await case.run(HOLD)
+        locked, _, failed, _ = case.status()
+        case.expect(locked and not failed, "locked after the relock")
     return case
 
 
 @cocotb.test()
 async def loss_and_relock(dut):
-    """A phase-continuous step from 2 to 3 GHz while locked: lock lost, then a new search and lock."""
-    case = await frequency_step(dut, "loss_and_relock")
-    await case.run(HOLD)
-    locked, _, failed, _ = case.status()
-    case.expect(locked and not failed, "locked at 3 GHz after the relock")
-    case.finish()
+    (await frequency_jump(dut, "loss_and_relock")).finish()
 
 
 @cocotb.test()
 async def lock_lost_held(dut):
-    """Design review S5: with reg_addr held at 2 the lock lost flag stays visible until written with 1."""
-    # The harness holds reg_addr at 2 from reset, writes included.
-    case = await frequency_step(dut, "lock_lost_held")
-    await case.run(HOLD)
+    """Design review S5: the harness holds reg_addr at 2 from reset on, writes included, and the
+    lock lost flag must stay visible through the relock until it is written with 1."""
+    case = await frequency_jump(dut, "lock_lost_held")
     case.expect(case.status()[1] == 1, "lock lost cleared while only read")
     case.harness.write(STATUS, 0x02)
     await case.harness.settle_writes()
@@ -270,7 +356,7 @@ async def forced_failure(dut, name, corner, fin, pick):
     case = PlantCase(dut, name, corner, fin)
     probe = preset_probe(case.table, fin)
     forced = pick(probe, 1.0 / fin)
-    case.checks.figures["preset_delays_ps"] = [round(delay * 1e12, 2) for delay, _ in probe]
+    case.checks.figures["preset_delays_ps"] = delays_ps(probe)
     if not case.expect(forced is not None, "a band for the case exists at this corner and frequency"):
         return case, None
     case.checks.figures["forced_band"] = forced
@@ -295,7 +381,7 @@ async def forced_failure(dut, name, corner, fin, pick):
     case.expect(len(case.releases) == releases, "released again while parked")
 
     # a restart without the force finds the band again
-    case.harness.write(CONTROL, 0x20)
+    await case.restart()
     await case.expect_lock(LOCK_BOUND, "lock after the restart")
     case.expect(case.status()[2] == 0, "search failed not cleared by the restart")
     return case, forced
@@ -303,10 +389,11 @@ async def forced_failure(dut, name, corner, fin, pick):
 
 @cocotb.test()
 async def forced_unreachable(dut):
-    """Design review R8: a forced band whose delay at the preset lies between half and one period."""
+    """Design review R8: the longest forced band whose delay at the preset lies between half and one
+    period, so the loop pins vctrl above the upper trip."""
     def pick(probe, period):
         long = [band for band, (delay, _) in enumerate(probe) if period / 2 < delay < period]
-        return min(long) if long else None
+        return max(long) if long else None
 
     case, _ = await forced_failure(dut, "forced_unreachable", "typ", 3.0e9, pick)
     case.finish()
@@ -330,10 +417,12 @@ async def forced_harmonic(dut):
 
 @cocotb.test()
 async def out_of_range_low(dut):
-    """1.5 GHz at the fast corner, beyond the longest band: four attempts fail, then search failed."""
-    case = PlantCase(dut, "out_of_range_low", "fast", 1.5e9)
-    probe = preset_probe(case.table, case.fin)
-    case.checks.figures["preset_delays_ps"] = [round(delay * 1e12, 2) for delay, _ in probe]
+    """Half a period twice band 7's delay at the preset, far below 2 GHz: no band reaches it inside
+    the trips, four attempts fail and search failed is set."""
+    table = model().load_table("typ")
+    fin = 0.5 / (2 * preset_probe(table, 2.0e9)[7][0])
+    case = PlantCase(dut, "out_of_range_low", "typ", fin)
+    case.checks.figures["fin_ghz"] = fin / 1e9
     await case.start()
     bound = 4 * (ATTEMPT_CYCLES + 2)
     failed = await case.until(lambda out: out.status[2], bound)
@@ -347,11 +436,13 @@ async def out_of_range_low(dut):
 
 @cocotb.test()
 async def out_of_range_high(dut):
-    """4 GHz at the slow corner, beyond the shortest band: the probe at band 0 reads long."""
-    case = PlantCase(dut, "out_of_range_high", "slow", 4.0e9)
-    probe = preset_probe(case.table, case.fin)
-    case.checks.figures["preset_delays_ps"] = [round(delay * 1e12, 2) for delay, _ in probe]
-    case.expect(search_band(probe, case.fin) is None, "band 0 is long at the preset at 4 GHz")
+    """Band 0 at the preset 0.7 periods long, far above 3 GHz: the probe at band 0 reads long."""
+    table = model().load_table("typ")
+    fin = 0.7 / preset_probe(table, 3.0e9)[0][0]
+    case = PlantCase(dut, "out_of_range_high", "typ", fin)
+    probe = preset_probe(case.table, fin)
+    case.checks.figures.update({"fin_ghz": fin / 1e9, "preset_delays_ps": delays_ps(probe)})
+    case.expect(probe_band(probe) is None, "every band reads long at the preset")
     await case.start()
     failed = await case.until(lambda out: out.status[2], SEARCH_CYCLES + 8)
     case.expect(failed is not None, f"search failed not set within {SEARCH_CYCLES + 8} cycles")
@@ -373,18 +464,15 @@ async def temperature_ramp(dut, name, fin, end, direction):
         return case
     await case.run(64)
     first = case.harness.last.band
-    steps = []
     temperature = 27.0
     rate = 0.05 * (1 if end > temperature else -1)     # C a logic cycle
     while (end - temperature) * rate > 0:
         temperature += rate
         case.plant.set_temperature(temperature)
-        before = case.harness.last.band
-        out = await case.harness.cycle()
-        if out.band != before:
-            steps.append((round(temperature, 2), before, out.band))
+        await case.harness.cycle()
     await case.expect_hold(HOLD, f"after the ramp to {end} C")
-    case.checks.figures.update({"first_band": first, "band_steps": steps})
+    steps = case.band_steps
+    case.checks.figures["first_band"] = first
     case.expect(steps, f"no band step from 27 to {end} C")
     case.expect(all(after - before == direction for _, before, after in steps),
                 f"band steps {steps}, each expected to move by {direction}")
