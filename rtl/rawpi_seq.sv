@@ -191,9 +191,10 @@ module rawpi_seq (
         // read short for a band whose delay at the preset is a few ps above half a
         // period, and the loop would then need vctrl above the upper trip.
         if (track) begin
-            if (up_seen && band != 3'd0)
-                band_next = band - 3'd1;
-            else if (down_seen && !up_seen && band != 3'd7)
+            if (up_seen) begin
+                if (band != 3'd0)
+                    band_next = band - 3'd1;
+            end else if (band != 3'd7)
                 band_next = band + 3'd1;
         end
 
