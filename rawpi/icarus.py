@@ -42,3 +42,12 @@ def simulate(testbench, top, sources=None, timeout=300):
         run(["iverilog", "-g2012", "-o", f"{top}.vvp", "-s", top] + [str(source) for source in sources] + [str(bench)],
             folder, timeout)
         return run(["vvp", "-n", f"{top}.vvp"], folder, timeout)
+
+
+def write_lines(path, lines):
+    """Write beside the target and rename, so that a failed run leaves no file for make to trust."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text("\n".join(lines) + "\n")
+    partial.replace(path)

@@ -142,10 +142,7 @@ def main():
     lines = [",".join(header)]
     lines += [",".join(map(str, [cycle, sel_a, sel_b] + cells)) for cycle, _, sel_a, sel_b, cells in rows]
 
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    partial = args.out.with_name(args.out.name + ".partial")
-    partial.write_text("\n".join(lines) + "\n")
-    partial.replace(args.out)
+    icarus.write_lines(args.out, lines)
     print(f"slew_trace: {len(rows)} cycles from code {args.start} to {args.end} in {args.out}")
 
 
