@@ -14,6 +14,7 @@ HOLD = 256                   # cycles that lock must then hold
 PHASE_TOLERANCE = 0.02       # of a period, for the phase error once locked
 FORCE_BOUND = 64             # cycles from a forced band to search failed
 PARK_HOLD = 300
+STEP_WATCH = 16              # cycles after a band step in which the phase error is recorded
 
 
 def model():
@@ -82,6 +83,7 @@ class PlantCase:
         self.trips = 0               # cycles with a vmon trip flag while locked
         self.harmonic = 0            # cycles with t2 high while cp_en is high
         self.band_steps = []         # (cycle, band before, band after) with the loop closed
+        self.disturbance = 0.0       # largest phase error within STEP_WATCH cycles of a band step
 
     def watch(self, out):
         before = self.previous
@@ -96,6 +98,8 @@ class PlantCase:
             self.harmonic += 1
         if before is not None and before.cp_en and out.cp_en and out.band != before.band:
             self.band_steps.append((self.harness.cycles, before.band, out.band))
+        if self.band_steps and out.locked and self.harness.cycles - self.band_steps[-1][0] <= STEP_WATCH:
+            self.disturbance = max(self.disturbance, abs(self.plant.phase_error))
         self.previous = out
 
     async def restart(self):
@@ -152,6 +156,7 @@ class PlantCase:
     def finish(self):
         self.checks.figures.update({"releases": self.releases, "lock_drops": self.lock_drops,
                                     "band_steps": self.band_steps, "vctrl": self.plant.vctrl,
+                                    "step_disturbance_ps": self.disturbance * 1e12,
                                     "phase_error_ps": self.plant.phase_error * 1e12})
         self.checks.finish()
 
