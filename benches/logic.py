@@ -68,6 +68,8 @@ def summarize(results_xml, checks_folder, need_reset=True):
                 raise BenchError(f"unreadable check record {path}: {error}")
             if passed and (failed or checks == 0):
                 raise BenchError(f"case {name} passed with {failed} failed checks of {checks}")
+        elif passed:
+            raise BenchError(f"case {name} passed without a record of its checks")
         if record is None or not record["failures"]:
             failures += 0 if passed else 1
         else:

@@ -75,6 +75,13 @@ def test_garbled_or_contradicting_record_fails(tmp_path):
         logic.summarize(path, tmp_path)
 
 
+def test_passed_case_without_record_fails(tmp_path):
+    path = results(tmp_path, {"reset_unknowns": None, "walk": None})
+    record(tmp_path, "reset_unknowns", 2, [], reset_unknowns=0)
+    with pytest.raises(logic.BenchError, match="without a record"):
+        logic.summarize(path, tmp_path)
+
+
 def test_bench_without_simulator_exits_nonzero(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py"), "--out", str(tmp_path)],
                           env={"PATH": str(tmp_path)}, capture_output=True, text=True)

@@ -163,10 +163,9 @@ class PlantCase:
 
 # COLD START
 
-async def cold_start(dut, corner, fin, name=None):
+async def cold_start(dut, corner, fin, name):
     """From reset: the search keeps the band that the probes must give, one attempt locks,
     and lock holds inside the window."""
-    name = name or f"cold_start_{corner}_{fin / 1e9:.1f}ghz"
     case = PlantCase(dut, name, corner, fin)
     probe = preset_probe(case.table, fin)
     expected = probe_band(probe)
@@ -192,39 +191,39 @@ async def cold_start(dut, corner, fin, name=None):
 
 @cocotb.test()
 async def cold_start_typ_2ghz(dut):
-    (await cold_start(dut, "typ", 2.0e9))[0].finish()
+    (await cold_start(dut, "typ", 2.0e9, "cold_start_typ_2ghz"))[0].finish()
 
 
 @cocotb.test()
 async def cold_start_typ_3ghz(dut):
-    (await cold_start(dut, "typ", 3.0e9))[0].finish()
+    (await cold_start(dut, "typ", 3.0e9, "cold_start_typ_3ghz"))[0].finish()
 
 
 @cocotb.test()
 async def cold_start_slow_2ghz(dut):
-    (await cold_start(dut, "slow", 2.0e9))[0].finish()
+    (await cold_start(dut, "slow", 2.0e9, "cold_start_slow_2ghz"))[0].finish()
 
 
 @cocotb.test()
 async def cold_start_slow_3ghz(dut):
     """Also design review R1: the slow corner at 3 GHz from reset."""
-    (await cold_start(dut, "slow", 3.0e9))[0].finish()
+    (await cold_start(dut, "slow", 3.0e9, "cold_start_slow_3ghz"))[0].finish()
 
 
 @cocotb.test()
 async def cold_start_fast_2ghz(dut):
-    (await cold_start(dut, "fast", 2.0e9))[0].finish()
+    (await cold_start(dut, "fast", 2.0e9, "cold_start_fast_2ghz"))[0].finish()
 
 
 @cocotb.test()
 async def cold_start_fast_3ghz(dut):
-    (await cold_start(dut, "fast", 3.0e9))[0].finish()
+    (await cold_start(dut, "fast", 3.0e9, "cold_start_fast_3ghz"))[0].finish()
 
 
 @cocotb.test()
 async def cold_start_slow_2g7(dut):
     """Design review R1: the slow corner at 2.7 GHz from reset."""
-    (await cold_start(dut, "slow", 2.7e9))[0].finish()
+    (await cold_start(dut, "slow", 2.7e9, "cold_start_slow_2g7"))[0].finish()
 
 
 @cocotb.test()
