@@ -57,7 +57,7 @@ make check    # what CI runs: build, tests, signoff run on each configuration, p
 | spice/ | the line, loop and top levels, hand-written SPICE |
 | benches/ | ngspice decks and Python command benches |
 | rawpi/ | measurement code and the line-setting search the benches share |
-| rtl/ | the fill decoder; `make table` runs it in Icarus for the interpolator bench |
+| rtl/ | rawpi_ctrl and its submodules; `make table` and `make slew` run them in Icarus for the interpolator and slew benches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes, design review, failures, datasheet and plots |
 | tests/ | pytest tests of the measurement code and the decoder |

@@ -61,20 +61,72 @@ Wire loads are estimated and added as capacitors in the SPICE levels, each label
 
 The phase code is 7 bits. code[6:4] is the interval k, which uses taps t(k+1) and t(k+2) (t9 is t1 of the next period), and code[3:0] is the weight w. Mux A carries the even tap of the pair and mux B the odd tap. w cells steer to the later tap of the pair and 16 - w to the earlier one, so code 0 is t1, code 16 is t2 and the weights run on across an interval boundary.
 
-| select | value 0 | 1 | 2 | 3 |
+The selects are Gray coded, so a step to the next interval changes one select bit of one mux and never passes through a wrong tap. The fill table holds sel_a and sel_b as the integer value of their two bits.
+
+| select | 00 (0) | 01 (1) | 11 (3) | 10 (2) |
 | --- | --- | --- | --- | --- |
 | sel_a (sela1 sela0) | t2 (S2) | t4 (S4) | t6 (S2 inverted) | t8 (S4 inverted) |
 | sel_b (selb1 selb0) | t1 (S1) | t3 (S3) | t5 (S1 inverted) | t7 (S3 inverted) |
 
-Bit 0 picks the stage and bit 1 the polarity. In tapsel, t1p/t1n to t4p/t4n are the outputs of S1 to S4.
+Per interval k (code[6:4]):
+
+| k | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| sel_a | 0 | 0 | 1 | 1 | 3 | 3 | 2 | 2 |
+| sel_b | 0 | 1 | 1 | 3 | 3 | 2 | 2 | 0 |
+
+In tapsel, t1p/t1n to t4p/t4n are the outputs of S1 to S4.
 
 cell[i] is the physical state of cell i: 1 puts its current in its right-hand input pair. Even cells have A on the left and B on the right, odd cells the reverse, so a cell that steers to B has cell[i] = 1 when i is even and 0 when i is odd. In mirrored fill the cells that steer to the later tap are the first w of the order 0, 15, 14, 1, 2, 13, 12, 3, 4, 11, 10, 5, 6, 9, 8, 7. In plain in-order fill they are cells 0 to w - 1.
 
 The fill decoder is rtl/rawpi_fill.sv, whose cell output is the vector cells[15:0] because cell is a reserved word in SystemVerilog. `make table` runs it in Icarus over every code in both modes and writes build/rtl/fill_table.csv with the columns mode (0 mirrored, 1 in-order), code, sel_a, sel_b and cell0 to cell15.
 
-## Logic rules not built yet
+## Control logic
 
-The control logic (rawpi_ctrl) is not written yet. Two rules from the second review of the plan are part of its description:
+rawpi_ctrl runs on clk_logic (fin/32). It is split into rawpi_sync (two-flop synchronisers), rawpi_seq (search, lock, tracking, failure), rawpi_slew (code slew and mux selects) and rawpi_fill (decoder). Every flop has an asynchronous active-low reset, and rst_n is released through two flops.
 
-- While locked, the sequencer steps one band before vctrl reaches a trip level, with the loop closed and no preset, so that warming or cooling after lock never drops the clock. rsil moves about 1.65:1 from -40 to 125 C while one band covers about 1.25:1, so no starting band can hold lock over the temperature range without it. The phase disturbance of a band step must be bounded, and the model and the logic testbench must ramp temperature both ways.
-- The lock-lost flag in the status register is cleared by writing one to its bit (status bit 1), not by a read, because the register port has no read strobe. A host that leaves reg_addr at 2 must still see the flag.
+| port | dir | width | meaning |
+| --- | --- | --- | --- |
+| clk | in | 1 | clk_logic, fin/32 |
+| rst_n | in | 1 | asynchronous reset, low active |
+| samp[4:1] | in | 4 | t1 to t4 from the samplers, synchronised inside |
+| vmon_hi, vmon_lo | in | 1 each | trips, vctrl above 2.0 V or below 1.1 V |
+| vmon_up, vmon_down | in | 1 each | window requests, vctrl above about 1.85 V or below about 1.25 V |
+| reg_addr, reg_wdata, reg_we | in | 2, 8, 1 | register port, synchronous to clk |
+| reg_rdata | out | 8 | register at reg_addr as it stood at the last edge |
+| band[2:0] | out | 3 | band in use |
+| preset | out | 1 | vctrl to the preset, pump off, offset and duty loops in their fast state |
+| cp_en | out | 1 | pump and PFD enabled |
+| sel_a[1:0], sel_b[1:0] | out | 2 each | Gray tap selects |
+| cells[15:0] | out | 16 | cell states |
+| locked | out | 1 | lock declared |
+
+| address | name | access | bits |
+| --- | --- | --- | --- |
+| 0 | phase | rw | [6:0] phase code |
+| 1 | control | rw | [0] fill mode (0 mirrored, 1 in-order), [1] band force, [4:2] forced band, [5] restart search (reads 0) |
+| 2 | status | r, w1c | [0] locked, [1] lock lost (sticky, cleared by writing 1), [2] search failed, [5:3] band in use |
+| 3 | none | r | reads 0 |
+
+A write to control that sets bit 5, or that changes the force bit or (with force set) the forced band, restarts the sequencer one cycle after the write. A restart clears search failed and the attempt count and does not set lock lost. No flag clears on a read, so a host that leaves reg_addr at 2 still sees lock lost until it writes 1 to it.
+
+### Sequence
+
+- Reset: preset high, cp_en low, band 0, code 0, selects t2 and t1.
+- Search (preset high): a binary search over band bits 2, 1 and 0. Each step sets the band, waits 8 cycles and counts the synchronised samples of the next 4 cycles. A sample is short only when t1 to t4 are all low, and a step reads short with 3 or 4 short samples (a 2 to 2 tie reads long). A search that ends at band 0 probes band 0 in a fourth step, and a long reading there sets search failed.
+- Release: preset low and cp_en high on one edge, in the band found.
+- Lock wait: lock is declared after 32 consecutive samples with t1 to t3 low and no trip flag. Without lock 256 cycles after the release, or with t2 high in 4 consecutive samples (harmonic lock), the attempt has failed and a new search starts. The fourth failed attempt in a row sets search failed.
+- Band tracking, in the lock wait and in lock: vmon_up for 8 consecutive cycles steps to band - 1 and vmon_down for 8 cycles to band + 1, with the loop closed and no preset. The lock and window counts start again after each step, the lock timeout does not.
+- Locked: t1 to t3 not all low in 4 consecutive samples, or a trip flag in 32 consecutive cycles, drops locked, sets lock lost and starts a new search.
+- Forced band: the search is replaced by 8 cycles at the preset in the forced band, then the release, with no tracking. A trip flag in 4 consecutive cycles, or t2 high in 4 consecutive samples, sets search failed at once.
+- Parked (search failed): preset high, cp_en low, locked low, band held, until a restart or reset.
+
+Band tracking also runs in the lock wait, which the plan gave to lock alone. The samplers decide a few ps after C0's edge (CK's skew plus their decision point, 8 ps in the slow band table), so a probe reads a band short whose delay at the preset is up to that much above half a period. The loop then needs vctrl above the preset, at the slow corner above the 2.0 V trip, and in the model cold starts at 2.0085 and 2.5086 GHz failed all four attempts that way. With the step in the lock wait, that release steps one band shorter and locks inside the window.
+
+### Code slew and mux switching
+
+The applied code steps one code a cycle toward the phase register, the shorter way round. Each cycle the slew decodes the next code ahead. If a mux that the next code wants on another tap carries no cell now, it switches and the code holds for that cycle. Otherwise the code steps, which is allowed only when every mux that the next code loads already has its tap. A mux carries no cell exactly when w = 0 and it holds the later tap of the pair, so only the idle mux at a boundary ever switches, and a switch never shares an edge with the step that emptied the mux or with the step that loads it. Walking up through code 16 gives 15, 16, 16 (B from t1 to t3), 17. A write of 15 to 79 takes 68 cycles (64 steps and 4 boundary holds). `make slew` runs rawpi_ctrl in Icarus over that write and writes the sequence to build/rtl/slew_15_79.csv.
+
+### Logic testbench
+
+The logic bench (benches/logic.py, no corners) builds rawpi_ctrl in Icarus and runs the cocotb cases of tests/logic/ in one simulator process. Around the plant, each logic cycle the phase-domain plant (rawpi/model/plant.py) runs 32 reference cycles with the band, preset and cp_en that the logic drives, and its samplers and vmon flags are driven back. The bench prints failed checks, cases run and outputs left unknown after reset. The cases cover the search rule of the first design review (R1), band edges (R3), forced unreachable and harmonic bands (R8), the code slew and reversals at every boundary (R9, P4), lock lost held under reads (S5), temperature ramps both ways through a band step (S2, P5), cold starts at 2 and 3 GHz on each corner's band table, loss of lock and relock, and inputs out of range where the search must fail.
