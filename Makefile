@@ -3,7 +3,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists table test loop check plots clean
+.PHONY: all netlists table test loop check plots noise clean
 
 all: netlists table
 
@@ -46,6 +46,13 @@ doc/tuning_curves.png: all tools/plot_tuning.py
 doc/lock_transient.png: all tools/plot_lock.py
 	signoff sim signoff/rawpi.toml loop --corner typ --at fin=3e9 --out build/plots/loop
 	$(PYTHON) tools/plot_lock.py build/plots/loop/spec/loop/typ*/phase_error.csv $@
+
+# PHASE NOISE BY SOURCE
+noise: doc/phase_noise.png
+
+doc/phase_noise.png: all tools/plot_noise.py
+	signoff sim signoff/rawpi.toml model --corner typ --at fin=3e9 --out build/plots/model
+	$(PYTHON) tools/plot_noise.py build/plots/model/spec/model/typ*/phase_noise.csv $@
 
 clean:
 	rm -rf build spec

@@ -7,8 +7,11 @@ from pathlib import Path
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
-# ngspice reports these and often still exits 0
-FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix|"
+# ngspice reports these and often still exits 0. A "Warning: singular matrix"
+# line alone is not one: ngspice prints it while gmin stepping carries on, and
+# an operating point that still fails ends with one of the others.
+FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                     r"^(?!\s*warning: singular matrix).*singular matrix|"
                      r"could not be simulated|no such vector|unknown subckt|could not find",
                      re.IGNORECASE | re.MULTILINE)
 

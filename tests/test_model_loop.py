@@ -111,11 +111,18 @@ def test_standing_current_sets_the_offset_in_both_signs():
     assert out.locked_reading() == pytest.approx(10e-6 * PERIOD / 1.09e-3)
 
 
-def test_current_mismatch_during_reset_sets_the_offset():
-    loop = Loop(typical(icp_up=1.1e-3, icp_down=1.0e-3, reset_width=60e-12))
-    assert loop.locked_reading() == pytest.approx(-0.1e-3 * 60e-12 / 1.0e-3)
-    loop = Loop(typical(icp_up=1.0e-3, icp_down=1.1e-3, reset_width=60e-12))
-    assert loop.locked_reading() == pytest.approx(0.1e-3 * 60e-12 / 1.0e-3)
+def test_offset_divides_by_the_current_of_its_own_side():
+    # standing current into vctrl is taken out by DN, out of vctrl by UP
+    loop = Loop(typical(icp_up=1.1e-3, icp_down=2.2e-3, standing=11e-6))
+    assert loop.locked_reading() == pytest.approx(-11e-6 * PERIOD / 2.2e-3)
+    loop = Loop(typical(icp_up=1.1e-3, icp_down=2.2e-3, standing=-11e-6))
+    assert loop.locked_reading() == pytest.approx(11e-6 * PERIOD / 1.1e-3)
+
+
+def test_reset_width_leaves_no_charge_of_its_own():
+    assert Loop(typical(reset_width=60e-12)).charges(0.0) == (0.0, 0.0)
+    assert Loop(typical()).charges(2e-12) == pytest.approx((1.09e-3 * 2e-12, 0.0))
+    assert Loop(typical()).charges(-2e-12) == pytest.approx((0.0, 1.09e-3 * 2e-12))
 
 
 def test_pfd_offset_moves_the_input_skew():
@@ -221,3 +228,51 @@ def test_slow_capacitance_takes_its_charge_late():
 def test_slow_capacitance_above_the_total_fails():
     with pytest.raises(ParameterError):
         typical(slow_capacitance=1.6e-12)
+
+
+# MEASURED CHARGE CURVE
+
+def curved(**changes):
+    # per cycle: 0.5 mA per second of skew up to 2 ps, then 1.1 mA
+    values = dict(charge_skews=(2e-12, 5e-12, 12e-12), up_charges=(1e-15, 4.3e-15, 12.0e-15),
+                  down_charges=(1e-15, 4.3e-15, 12.0e-15), icp_up=1e-3, icp_down=1e-3)
+    values.update(changes)
+    return typical(**values)
+
+
+def test_charge_follows_the_curve_and_its_last_slope():
+    loop = Loop(curved())
+    assert loop.charges(1e-12) == pytest.approx((0.5e-15, 0.0))
+    assert loop.charges(-3.5e-12) == pytest.approx((0.0, 2.65e-15))
+    assert loop.charges(19e-12)[0] == pytest.approx(12e-15 + 7e-12 * 7.7e-15 / 7e-12)
+
+
+def test_locked_reading_inverts_the_curve_on_both_sides():
+    charge = 2e-15
+    into = Loop(curved(standing=charge * FIN))
+    out = Loop(curved(standing=-charge * FIN))
+    assert into.locked_reading() == pytest.approx(-(2e-12 + 1e-15 / (3.3e-15 / 3e-12)))
+    assert out.locked_reading() == pytest.approx(2e-12 + 1e-15 / (3.3e-15 / 3e-12))
+
+
+def test_bandwidth_follows_the_slope_at_the_lock_point():
+    # with no standing current the lock sits at zero, where the slope is 0.5 mA
+    soft = bandwidth(curved(up_poles=(0, 0), down_poles=(0, 0), fast_fraction=1.0))
+    plain = bandwidth(typical(icp_up=0.5e-3, icp_down=0.5e-3, up_poles=(0, 0), down_poles=(0, 0),
+                              fast_fraction=1.0))
+    assert soft == pytest.approx(plain, rel=1e-6)
+    # pushed to 3.5 ps by a standing current the slope is 1.1 mA
+    charge = 1e-15 + 1.5e-12 * 1.1e-3
+    steep = bandwidth(curved(standing=-charge * FIN, up_poles=(0, 0), down_poles=(0, 0), fast_fraction=1.0))
+    assert steep / soft == pytest.approx(2.2, rel=0.03)
+
+
+@pytest.mark.parametrize("change", [
+    {"up_charges": (1e-15, 4.3e-15)},
+    {"down_charges": (1e-15, 0.5e-15, 12e-15)},
+    {"charge_skews": (2e-12, 2e-12, 12e-12)},
+    {"up_charges": (1e-15, float("nan"), 12e-15)},
+])
+def test_garbled_charge_curve_fails(change):
+    with pytest.raises(ParameterError):
+        curved(**change)

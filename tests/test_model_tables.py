@@ -14,7 +14,7 @@ LINE_FIGURES = "window_hi_v = 1.9073\nwindow_lo_v = 1.2036\nck_skew_ps = 4.160\n
 MODEL_FIGURES = "\n".join([
     "c_vctrl_pf = 1.60", "c_slow_pf = 0.1", "icp_up_ua = 800", "icp_dn_ua = 790", "up_pole1_ns = 0.5", "up_pole2_ns = 0.4",
     "dn_pole1_ns = 0.6", "dn_pole2_ns = 0.3", "fast_fraction = 0.82", "slow_time_ns = 4.4",
-    "standing_ua = -1.5", "reset_width_ps = 61", "pfd_offset_ps = 0.8", "fin_ghz = 3",
+    "standing_ua = -1.5", "reset_width_ps = 61", "fin_ghz = 3",
 ]) + "\n"
 
 
@@ -68,7 +68,7 @@ def test_model_run_gives_the_loop_figures(tmp_path):
     assert loop["up_poles"] == pytest.approx([0.5e-9, 0.4e-9])
     assert loop["down_poles"] == pytest.approx([0.6e-9, 0.3e-9])
     assert loop["standing"] == pytest.approx(-1.5e-6)
-    assert loop["pfd_offset"] == pytest.approx(0.8e-12)
+    assert loop["pfd_offset"] == 0.0
 
 
 def test_model_run_at_another_corner_fails(tmp_path):

@@ -92,21 +92,48 @@ class Loop:
     def charges(self, error):
         """UP and DN charge of one compare at a PFD reading of error (s).
 
-        Both outputs are on for the reset width every cycle, and the one
-        that fired first is on for |error| longer.
+        The output that fired first is on for |error| longer than the other.
+        What both pulses leave at zero error, with the pump's own leakage,
+        is the standing current, which flows all cycle. With a measured
+        charge curve the charge follows it, and beyond its last point its
+        last slope; without one it is Icp times the error.
         """
         p = self.parameters
-        up = p.icp_up * (p.reset_width + max(error, 0.0))
-        down = p.icp_down * (p.reset_width + max(-error, 0.0))
-        return up, down
+        if not p.charge_skews:
+            return p.icp_up * max(error, 0.0), p.icp_down * max(-error, 0.0)
+        return self._along(max(error, 0.0), p.up_charges), self._along(max(-error, 0.0), p.down_charges)
+
+    def _along(self, skew, charges):
+        skews = (0.0,) + self.parameters.charge_skews
+        values = (0.0,) + charges
+        if skew <= skews[-1]:
+            return float(np.interp(skew, skews, values))
+        return values[-1] + (skew - skews[-1]) * (values[-1] - values[-2]) / (skews[-1] - skews[-2])
+
+    def _inverse(self, charge, charges):
+        skews = (0.0,) + self.parameters.charge_skews
+        values = (0.0,) + charges
+        if charge <= values[-1]:
+            return float(np.interp(charge, values, skews))
+        return skews[-1] + (charge - values[-1]) * (skews[-1] - skews[-2]) / (values[-1] - values[-2])
+
+    def _slope(self, skew, charges, current):
+        if not self.parameters.charge_skews:
+            return current
+        skews = np.array((0.0,) + self.parameters.charge_skews)
+        values = np.array((0.0,) + charges)
+        segment = min(int(np.searchsorted(skews, skew, side="right")) - 1, len(skews) - 2)
+        return (values[segment + 1] - values[segment]) / (skews[segment + 1] - skews[segment])
 
     def locked_reading(self):
         """The PFD reading at which a cycle leaves no net charge."""
         p = self.parameters
-        excess = (p.icp_up - p.icp_down) * p.reset_width + p.standing * self.period
+        excess = p.standing * self.period
+        if not p.charge_skews:
+            return -excess / p.icp_down if excess >= 0 else -excess / p.icp_up
         if excess >= 0:
-            return -excess / p.icp_down
-        return -excess / p.icp_up
+            return -self._inverse(excess, p.down_charges)
+        return self._inverse(-excess, p.up_charges)
 
     def locked_error(self):
         """Input skew at lock (s): feedback edge minus reference edge."""
@@ -144,14 +171,18 @@ class Loop:
         """State change per second of error at the lock point.
 
         The lock point's side of the PFD sets which path carries a change of
-        error: UP when the locked reading is positive, DN otherwise.
+        error, UP when the locked reading is positive and DN when negative,
+        at the charge curve's slope there.
         """
         p = self.parameters
-        if self.locked_reading() > 0:
-            return self.kick_up * p.icp_up
-        if self.locked_reading() < 0:
-            return -self.kick_down * p.icp_down
-        return 0.5 * (self.kick_up * p.icp_up - self.kick_down * p.icp_down)
+        reading = self.locked_reading()
+        up = self.kick_up * self._slope(max(reading, 0.0), p.up_charges, p.icp_up)
+        down = -self.kick_down * self._slope(max(-reading, 0.0), p.down_charges, p.icp_down)
+        if reading > 0:
+            return up
+        if reading < 0:
+            return down
+        return 0.5 * (up + down)
 
     def open_loop(self, frequencies):
         """P(z) at z = exp(j 2 pi f T): the loop gain from error to delay.

@@ -50,9 +50,12 @@ class Parameters:
     up_poles: tuple = (0.0, 0.0)   # s, mirror time constants of the UP path
     down_poles: tuple = (0.0, 0.0)
     slow_capacitance: float = 0.0  # F, the varactors' share of C that sits behind their bias network
-    standing: float = 0.0          # A into vctrl with UP and DN off
+    charge_skews: tuple = ()       # s, input skews at which the PFD and pump's charge was measured
+    up_charges: tuple = ()         # C a cycle at +skew, above the charge at zero skew
+    down_charges: tuple = ()       # C a cycle at -skew, below it, taken positive
+    standing: float = 0.0          # A into vctrl at zero input skew: leakage and the reset pulses' net charge
     reset_width: float = 0.0       # s, time UP and DN are on together each cycle
-    pfd_offset: float = 0.0        # s, feedback skew the PFD reads at zero input skew
+    pfd_offset: float = 0.0        # s, added to the PFD's reading; zero where standing was taken through the PFD
     corner: str = ""
     band: int = -1
     vctrl: float = math.nan        # V, lock point
@@ -87,6 +90,14 @@ class Parameters:
             raise ParameterError(f"slow_capacitance must lie in [0, capacitance), not {self.slow_capacitance!r}")
         if self.reset_width < 0 or self.offset_acquire < 0:
             raise ParameterError("reset_width and offset_acquire cannot be negative")
+        curve = [tuple(getattr(self, name)) for name in ("charge_skews", "up_charges", "down_charges")]
+        if len(set(map(len, curve))) != 1:
+            raise ParameterError("charge_skews, up_charges and down_charges must be of one length")
+        for name, values in zip(("charge_skews", "up_charges", "down_charges"), curve):
+            numbers = np.array(values, dtype=float) if values else np.zeros(0)
+            if not (np.all(np.isfinite(numbers)) and np.all(numbers > 0) and np.all(np.diff(numbers) > 0)):
+                raise ParameterError(f"{name} must be positive and rise, not {values!r}")
+            object.__setattr__(self, name, tuple(float(value) for value in numbers))
         for block, spectrum in self.noise.items():
             if not isinstance(spectrum, Spectrum):
                 raise ParameterError(f"noise of {block} is not a Spectrum")
@@ -135,7 +146,8 @@ class Parameters:
             if "preset_residuals" in values:
                 values["preset_residuals"] = {int(band): float(residual)
                                               for band, residual in values["preset_residuals"].items()}
-            for name in ("up_poles", "down_poles", "window", "window_gain", "steps"):
+            for name in ("up_poles", "down_poles", "window", "window_gain", "steps", "charge_skews", "up_charges",
+                         "down_charges"):
                 if name in values:
                     values[name] = tuple(values[name])
             return cls(**values)

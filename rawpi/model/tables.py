@@ -50,7 +50,6 @@ MODEL_FIGURES = {
     "slow_time_ns": ("slow_time", 1e-9),
     "standing_ua": ("standing", 1e-6),
     "reset_width_ps": ("reset_width", 1e-12),
-    "pfd_offset_ps": ("pfd_offset", 1e-12),
     "fin_ghz": ("fin", 1e9),
 }
 
@@ -161,6 +160,8 @@ def make_table(line_folder, model_folder=None, samp_folder=None):
         if model_corner != corner:
             raise ParameterError(f"model run {model_folder} is at {model_corner}, the line run at {corner}")
         loop = model_loop(model_folder)
+        # the model bench takes its standing current through the PFD
+        loop["pfd_offset"] = 0.0
         sources.append(f"model bench run {model_folder}")
     else:
         loop = dict(FIRST_LOOP)
