@@ -121,7 +121,7 @@ class Line:
         control, names = decks.sweep_control(stop, period / 50, "sweep")
         deck = lineset.line_deck(self.env["header"], self.env["netlist"], self.env["fin"], self.band, source,
                                  control=control)
-        spice.run(deck, self.folder, "sweep")
+        spice.run(deck.replace(lineset.OPTIONS, decks.OPTIONS), self.folder, "sweep")
         wave = traces.read_wrdata(self.folder / "sweep.dat", list(lineset.WAVES) + names)
         if wave["time"][-1] < stop * 0.999:
             raise SimulationError(f"the sweep stopped at {wave['time'][-1]:.4g} s")
@@ -155,7 +155,7 @@ class Line:
         deck = lineset.line_deck(self.env["header"], self.env["netlist"], self.env["fin"], self.band,
                                  f"dc {self.vctrl:.5f} ac 1", loads=decks.vctrl_loads(self.env["netlist"]),
                                  control=decks.ac_control(points, *AC_FREQUENCIES))
-        spice.run(deck, self.folder, "admittance")
+        spice.run(deck.replace(lineset.OPTIONS, decks.OPTIONS), self.folder, "admittance")
         nodes = range(len(decks.VARACTORS))
         names = ["yre", "yim"] + [f"h{node}{part}" for node in nodes for part in ("re", "im")]
         results = []

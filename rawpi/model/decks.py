@@ -8,11 +8,12 @@ from rawpi import lineset
 from rawpi.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[2]
-OPTIONS = ".option method=trap xmu=0.4 klu rshunt=1e12 gmin=1e-11"
-# KLU breaks .noise, so every noise deck uses the sparse solver. Its
-# operating points fail at fast and -40 C in vref with 1 Tohm shunts, and
-# 100 Mohm (10 nA per volt a node, against the 10 to 20 kohm of the
-# lightest-loaded nodes here) lets them converge, as in the loop testbench.
+# With 1 Tohm shunts the operating point of these decks fails its first
+# attempt at fast and -40 C, and the runner then repeats the whole run.
+# 100 Mohm (10 nA per volt a node, against 20 kohm at the varactors' bias
+# nodes) lets it converge at once, as in the loop testbench.
+OPTIONS = ".option method=trap xmu=0.4 klu rshunt=1e8 gmin=1e-11"
+# KLU breaks .noise, so every noise deck uses the sparse solver.
 NOISE_OPTIONS = ".option method=trap rshunt=1e8 gmin=1e-11 klu=0"
 PFD_HIGH = 0.15            # V below vdda, the PFD's output high level
 PFD_SWING = 0.3
