@@ -50,9 +50,11 @@ doc/lock_transient.png: all tools/plot_lock.py
 # PHASE NOISE BY SOURCE
 noise: doc/phase_noise.png
 
+# signoff sim exits non-zero when a row is missed, so its status is ignored
+# here and the plot checks that the bench itself finished.
 doc/phase_noise.png: all tools/plot_noise.py
-	signoff sim signoff/rawpi.toml model --corner typ --at fin=3e9 --out build/plots/model
-	$(PYTHON) tools/plot_noise.py build/plots/model/spec/model/typ*/phase_noise.csv $@
+	-signoff sim signoff/rawpi.toml model --corner typ --at fin=3e9 --out build/plots/model
+	$(PYTHON) tools/plot_noise.py build/plots/model/spec/model/typ* $@
 
 clean:
 	rm -rf build spec

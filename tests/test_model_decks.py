@@ -149,3 +149,21 @@ def test_split_capacitance_rejects_an_inductive_node():
     admittance = 1 / (1j * 2 * np.pi * frequency * 1e-9)
     with pytest.raises(ValueError):
         blocks.split_capacitance(frequency, admittance, 4.5e-9)
+
+
+def test_smooth_vctrl_replaces_the_source_and_ramps():
+    deck = "* line\nvvctrl vctrl 0 1.950000\nvband0 band0 0 0\n"
+    smooth = decks.smooth_vctrl(deck, 1.95, 1.95, 1.05, 1e-9, 3e-9)
+    assert "vvctrl" not in smooth and smooth.count("bvctrl vctrl 0 v = ") == 1
+    expression = smooth.split("v = ")[1].split("\n")[0].replace("ln(", "np.log(").replace("exp(", "np.exp(")
+    at = {}
+    for time in (0.0, 2e-9, 4e-9):
+        at[time] = eval(expression, {"np": np, "time": time})
+    assert at[0.0] == pytest.approx(1.95, abs=1e-6)
+    assert at[2e-9] == pytest.approx(1.50, abs=1e-6)
+    assert at[4e-9] == pytest.approx(1.05, abs=1e-6)
+
+
+def test_smooth_vctrl_without_the_source_fails():
+    with pytest.raises(SimulationError):
+        decks.smooth_vctrl("* line\nvvctrl vctrl 0 1.8\n", 1.95, 1.95, 1.05, 1e-9, 3e-9)

@@ -1,4 +1,5 @@
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -18,8 +19,13 @@ LABELS = {
 }
 
 
-def read(path):
-    path = Path(path)
+def read(folder):
+    """The phase noise table of a model bench run that finished."""
+    folder = Path(folder)
+    log = folder / "command.log"
+    if not log.is_file() or not re.search(r"^cpu_s = ", log.read_text(errors="replace"), re.MULTILINE):
+        raise SystemExit(f"the model bench in {folder} did not finish")
+    path = folder / "phase_noise.csv"
     if not path.is_file():
         raise SystemExit(f"no phase noise table {path}")
     with open(path, newline="") as source:
@@ -54,7 +60,7 @@ def main(source, target, title):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_noise.py PHASE_NOISE_CSV OUT_PNG")
+        raise SystemExit("usage: plot_noise.py MODEL_RUN_FOLDER OUT_PNG")
     main(sys.argv[1], sys.argv[2],
-         "Sampling clock phase noise by source, typical corner, 3 GHz (schematic; "
-         "estimate from .noise densities and simulated slews)")
+         "Sampling clock phase noise by source, typical corner, 3 GHz, schematic\n"
+         "(estimate from .noise densities and simulated slews)")

@@ -117,10 +117,10 @@ class Line:
         hold = SWEEP_HOLD + 2 * period
         ramp = max(SWEEP_RAMP, 5 * period)
         stop = hold + ramp + 1.5 * period
-        source = f"pwl(0 {top:.5f} {hold:.4e} {top:.5f} {hold + ramp:.4e} {bottom:.5f})"
         control, names = decks.sweep_control(stop, period / 50, "sweep")
-        deck = lineset.line_deck(self.env["header"], self.env["netlist"], self.env["fin"], self.band, source,
+        deck = lineset.line_deck(self.env["header"], self.env["netlist"], self.env["fin"], self.band, top,
                                  control=control)
+        deck = decks.smooth_vctrl(deck, top, top, bottom, hold, hold + ramp)
         spice.run(deck.replace(lineset.OPTIONS, decks.OPTIONS), self.folder, "sweep")
         wave = traces.read_wrdata(self.folder / "sweep.dat", list(lineset.WAVES) + names)
         if wave["time"][-1] < stop * 0.999:

@@ -86,6 +86,24 @@ def bias_lines():
 
 # LINE
 
+def smooth_vctrl(deck, held, top, bottom, start, stop, corner=30e-12):
+    """The line deck with vvctrl, held at held, made a ramp from top to bottom.
+
+    The ramp runs from start to stop with its corners rounded over corner,
+    as a B-source with no breakpoint: a PWL corner next to a clock edge cut
+    the time step to 1e-23 s in the kit's npn13G2 thermal node at typical.
+    """
+    line = f"vvctrl vctrl 0 {held:.6f}"
+    if line not in deck:
+        raise SimulationError("no vctrl source in the line deck")
+    slope = (top - bottom) / (stop - start)
+
+    def softplus(at):
+        return f"{corner:.3e} * ln(1 + exp((time - {at:.6e}) / {corner:.3e}))"
+
+    return deck.replace(line, f"bvctrl vctrl 0 v = {top:.6f} - {slope:.6e} * ({softplus(start)} - {softplus(stop)})")
+
+
 def sweep_control(stop, step, name):
     extra = {"vc": "v(vctrl)", "rx": "v(rxp)-v(rxn)"}
     extra.update({f"x{index}": f"v({node})" for index, node in enumerate(VARACTORS)})
