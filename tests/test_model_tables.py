@@ -38,7 +38,7 @@ def line_run(folder, corner="typ", figures=LINE_FIGURES, rows=None):
 
 
 def model_run(folder, corner="typ"):
-    header(folder, corner)
+    header(folder, f"{corner} fin=3000000000.0")
     (folder / "command.log").write_text(MODEL_FIGURES)
     return folder
 
@@ -103,6 +103,13 @@ def test_rising_band_fails(tmp_path):
     rows = [f"{band},3e9,{v:.3f},{100e-12 + 80e-12 * v:.4e}" for band in range(8) for v in np.linspace(1.1, 2, 8)]
     with pytest.raises(ParameterError):
         tables.make_table(line_run(tmp_path / "typ", rows=rows))
+
+
+def test_header_without_a_corner_fails(tmp_path):
+    folder = line_run(tmp_path / "typ")
+    (folder / "header.spice").write_text("* \n.temp 27\n.param vdd=2.5\n")
+    with pytest.raises(ParameterError):
+        tables.make_table(folder)
 
 
 def test_missing_header_fails(tmp_path):

@@ -110,6 +110,11 @@ def sweep_control(stop, step, name):
     return lineset.wave_control(stop, step, f"{name}.dat", extra), list(extra)
 
 
+def pump_controls():
+    """The pump enabled and its preset off."""
+    return ["vpreset preset 0 0", "vpresetb presetb 0 {vdd}", "ven en 0 {vdd}", "venb enb 0 0"]
+
+
 def vctrl_loads(netlist):
     """What hangs on vctrl beside the line: the pump, the monitor and the wire."""
     return "\n".join([
@@ -119,10 +124,7 @@ def vctrl_loads(netlist):
         f"vupn upn 0 {{vdd - {PFD_HIGH}}}",
         f"vdnp dnp 0 {{vdd - {PFD_HIGH + PFD_SWING}}}",
         f"vdnn dnn 0 {{vdd - {PFD_HIGH}}}",
-        "vpreset preset 0 0",
-        "vpresetb presetb 0 {vdd}",
-        "ven en 0 {vdd}",
-        "venb enb 0 0",
+        *pump_controls(),
         instance(netlist, "xcp", "cp", PUMP_NODES),
         instance(netlist, "xvmon", "vmon", MONITOR_NODES),
         "* estimate: vctrl from the pump to the eight stage nodes, as in the loop level",
@@ -275,10 +277,7 @@ def pump_static_deck(env, netlist, vctrl, low=1.1, high=2.0, start=1e5, stop=1e1
         f"bun upn 0 v = {high_level} - {PFD_SWING} * v(su)",
         f"bdp dnp 0 v = {high_level} - {PFD_SWING} + {PFD_SWING} * v(sd)",
         f"bdn dnn 0 v = {high_level} - {PFD_SWING} * v(sd)",
-        "vpreset preset 0 0",
-        "vpresetb presetb 0 {vdd}",
-        "ven en 0 {vdd}",
-        "venb enb 0 0",
+        *pump_controls(),
         instance(netlist, "xcp", "cp", pump),
         f"vset set 0 dc {vctrl:.5f} ac 1",
         "rhold set pump 1 noisy=0",

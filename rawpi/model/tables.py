@@ -72,13 +72,16 @@ def figures(log_text, names, where):
 
 
 def corner_settings(folder):
-    """Corner name, temperature and vdd of a signoff run folder, from its header."""
+    """Corner name, temperature and vdd of a signoff run folder, from its header.
+
+    The header's first line names the corner and any `at` settings of the run.
+    """
     path = Path(folder) / "header.spice"
     if not path.is_file():
         raise ParameterError(f"no header.spice in {folder}")
     text = path.read_text()
     first = text.splitlines()[0] if text else ""
-    corner = re.match(r"^\*\s*(\w+)\s*$", first)
+    corner = re.match(r"^\*\s*(\w+)(\s+\w+=\S+)*\s*$", first)
     temperature = re.search(r"^\.temp\s+(\S+)", text, re.MULTILINE)
     vdd = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", text, re.MULTILINE)
     if not (corner and temperature and vdd):
