@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rawpi.model import blocks, decks
+from rawpi.model import blocks, decks, fits
 from rawpi.spice import SimulationError
 
 NETLIST = """* cells
@@ -167,3 +167,38 @@ def test_smooth_vctrl_replaces_the_source_and_ramps():
 def test_smooth_vctrl_without_the_source_fails():
     with pytest.raises(SimulationError):
         decks.smooth_vctrl("* line\nvvctrl vctrl 0 1.8\n", 1.95, 1.95, 1.05, 1e-9, 3e-9)
+
+
+# INTERPOLATOR SETTLING
+
+def fake_runs(monkeypatch, outcomes):
+    calls = []
+
+    def run(env, folder, settle):
+        calls.append(settle)
+        outcome = outcomes[len(calls) - 1]
+        if outcome is None:
+            raise fits.NoEdge("no output edge")
+        return {"drift": outcome, "settle": settle}
+
+    monkeypatch.setattr(blocks, "interpolator_run", run)
+    return calls
+
+
+def test_settled_first_run_is_kept(monkeypatch):
+    calls = fake_runs(monkeypatch, [0.2e-3])
+    assert blocks.interpolator_path({}, None)["settle"] == blocks.STEP_SETTLE
+    assert calls == [blocks.STEP_SETTLE]
+
+
+@pytest.mark.parametrize("first", [None, 3e-3, -3e-3])
+def test_unsettled_first_run_is_made_again_longer(monkeypatch, first):
+    calls = fake_runs(monkeypatch, [first, 0.1e-3])
+    assert blocks.interpolator_path({}, None)["settle"] == blocks.STEP_SETTLE_LONG
+    assert calls == [blocks.STEP_SETTLE, blocks.STEP_SETTLE_LONG]
+
+
+def test_still_drifting_after_the_long_run_fails(monkeypatch):
+    fake_runs(monkeypatch, [3e-3, -0.8e-3])
+    with pytest.raises(fits.FitError):
+        blocks.interpolator_path({}, None)

@@ -22,11 +22,12 @@ PUMP_SKEWS = (2e-12, 5e-12, 12e-12)    # feedback skew levels in the PFD and pum
 PUMP_SETTLE = 3.0e-9
 PUMP_HOLD = 2.5e-9
 # An AC-coupled tap select (2 pF, 2 ns at typical, 4.3 ns at slow) settles
-# after the clock starts, so code 0 is held this long first and the drift
-# that is left is reported. Where the buffer has not switched by then, the
-# run is made again with five of the slow corner's time constants.
+# after the clock starts, so code 0 is held this long first. Where the
+# buffer has not switched by then or the tap select still drifts, the run is
+# made again with five of the slow corner's time constants.
 STEP_SETTLE = 5.0e-9
 STEP_SETTLE_LONG = 22e-9
+DRIFT_LIMIT = 0.5e-3       # V of the tap select's output mean over the codes
 STEP_HOLD = 2              # periods a code is held
 WEIGHTS = 16               # codes 0 to 15, one interval
 # The five stages C0 to S4 are alike, so S2's own noise stands for each of
@@ -289,11 +290,23 @@ def pump_static(env, folder, vctrl):
 
 def interpolator_path(env, folder):
     """interpolator_run after STEP_SETTLE, or after STEP_SETTLE_LONG where the
-    first run's output never switched."""
+    first run's output never switched or the tap select still drifted.
+
+    The tap select's output mean must hold within DRIFT_LIMIT over the codes,
+    because it moves the mixed edge by the drift over the slew, some 1 ps
+    for 0.5 mV.
+    """
     try:
-        return interpolator_run(env, folder, STEP_SETTLE)
+        path = interpolator_run(env, folder, STEP_SETTLE)
+        if abs(path["drift"]) <= DRIFT_LIMIT:
+            return path
     except fits.NoEdge:
-        return interpolator_run(env, folder, STEP_SETTLE_LONG)
+        pass
+    path = interpolator_run(env, folder, STEP_SETTLE_LONG)
+    if abs(path["drift"]) > DRIFT_LIMIT:
+        raise fits.FitError(f"the tap select's output still drifts {path['drift'] * 1e3:.2f} mV "
+                            f"after {STEP_SETTLE_LONG * 1e9:.0f} ns")
+    return path
 
 
 def interpolator_run(env, folder, settle):
