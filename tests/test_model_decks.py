@@ -186,7 +186,7 @@ def fake_runs(monkeypatch, outcomes):
 
 
 def test_settled_first_run_is_kept(monkeypatch):
-    calls = fake_runs(monkeypatch, [0.2e-3])
+    calls = fake_runs(monkeypatch, [0.8e-3])
     assert blocks.interpolator_path({}, None)["settle"] == blocks.STEP_SETTLE
     assert calls == [blocks.STEP_SETTLE]
 
@@ -199,6 +199,6 @@ def test_unsettled_first_run_is_made_again_longer(monkeypatch, first):
 
 
 def test_still_drifting_after_the_long_run_fails(monkeypatch):
-    fake_runs(monkeypatch, [3e-3, -0.8e-3])
+    fake_runs(monkeypatch, [3e-3, -1.5e-3])
     with pytest.raises(fits.FitError):
         blocks.interpolator_path({}, None)

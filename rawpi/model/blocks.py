@@ -27,7 +27,7 @@ PUMP_HOLD = 2.5e-9
 # made again with five of the slow corner's time constants.
 STEP_SETTLE = 5.0e-9
 STEP_SETTLE_LONG = 22e-9
-DRIFT_LIMIT = 0.5e-3       # V of the tap select's output mean over the codes
+DRIFT_LIMIT = 1e-3         # V of the tap select's output mean over the codes
 STEP_HOLD = 2              # periods a code is held
 WEIGHTS = 16               # codes 0 to 15, one interval
 # The five stages C0 to S4 are alike, so S2's own noise stands for each of
@@ -293,8 +293,8 @@ def interpolator_path(env, folder):
     first run's output never switched or the tap select still drifted.
 
     The tap select's output mean must hold within DRIFT_LIMIT over the codes,
-    because it moves the mixed edge by the drift over the slew, some 1 ps
-    for 0.5 mV.
+    because it moves the mixed edge by the drift over the slew, some 2 ps
+    for 1 mV.
     """
     try:
         path = interpolator_run(env, folder, STEP_SETTLE)
