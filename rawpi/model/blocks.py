@@ -1,4 +1,3 @@
-"""Block runs at one corner that give the phase-domain model its parameters."""
 import re
 
 import numpy as np

@@ -1,4 +1,3 @@
-"""Testbench decks for the model's block measurements."""
 import re
 from pathlib import Path
 

@@ -1,4 +1,3 @@
-"""Measurements that turn the block runs into model parameters."""
 import numpy as np
 from scipy.optimize import brentq, least_squares
 
