@@ -14,7 +14,7 @@ LINE_FIGURES = "window_hi_v = 1.9073\nwindow_lo_v = 1.2036\nck_skew_ps = 4.160\n
 MODEL_FIGURES = "\n".join([
     "c_vctrl_pf = 1.60", "c_slow_pf = 0.1", "icp_up_ua = 800", "icp_dn_ua = 790", "up_pole1_ns = 0.5", "up_pole2_ns = 0.4",
     "dn_pole1_ns = 0.6", "dn_pole2_ns = 0.3", "fast_fraction = 0.82", "slow_time_ns = 4.4",
-    "standing_ua = -1.5", "reset_width_ps = 61", "pfd_offset_ps = 0.8", "fin_ghz = 3",
+    "standing_ua = -1.5", "reset_width_ps = 61", "fin_ghz = 3",
 ]) + "\n"
 
 
@@ -38,7 +38,7 @@ def line_run(folder, corner="typ", figures=LINE_FIGURES, rows=None):
 
 
 def model_run(folder, corner="typ"):
-    header(folder, corner)
+    header(folder, f"{corner} fin=3000000000.0")
     (folder / "command.log").write_text(MODEL_FIGURES)
     return folder
 
@@ -68,7 +68,7 @@ def test_model_run_gives_the_loop_figures(tmp_path):
     assert loop["up_poles"] == pytest.approx([0.5e-9, 0.4e-9])
     assert loop["down_poles"] == pytest.approx([0.6e-9, 0.3e-9])
     assert loop["standing"] == pytest.approx(-1.5e-6)
-    assert loop["pfd_offset"] == pytest.approx(0.8e-12)
+    assert loop["pfd_offset"] == 0.0
 
 
 def test_model_run_at_another_corner_fails(tmp_path):
@@ -103,6 +103,13 @@ def test_rising_band_fails(tmp_path):
     rows = [f"{band},3e9,{v:.3f},{100e-12 + 80e-12 * v:.4e}" for band in range(8) for v in np.linspace(1.1, 2, 8)]
     with pytest.raises(ParameterError):
         tables.make_table(line_run(tmp_path / "typ", rows=rows))
+
+
+def test_header_without_a_corner_fails(tmp_path):
+    folder = line_run(tmp_path / "typ")
+    (folder / "header.spice").write_text("* \n.temp 27\n.param vdd=2.5\n")
+    with pytest.raises(ParameterError):
+        tables.make_table(folder)
 
 
 def test_missing_header_fails(tmp_path):

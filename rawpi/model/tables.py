@@ -50,7 +50,6 @@ MODEL_FIGURES = {
     "slow_time_ns": ("slow_time", 1e-9),
     "standing_ua": ("standing", 1e-6),
     "reset_width_ps": ("reset_width", 1e-12),
-    "pfd_offset_ps": ("pfd_offset", 1e-12),
     "fin_ghz": ("fin", 1e9),
 }
 
@@ -73,13 +72,16 @@ def figures(log_text, names, where):
 
 
 def corner_settings(folder):
-    """Corner name, temperature and vdd of a signoff run folder, from its header."""
+    """Corner name, temperature and vdd of a signoff run folder, from its header.
+
+    The header's first line names the corner and any `at` settings of the run.
+    """
     path = Path(folder) / "header.spice"
     if not path.is_file():
         raise ParameterError(f"no header.spice in {folder}")
     text = path.read_text()
     first = text.splitlines()[0] if text else ""
-    corner = re.match(r"^\*\s*(\w+)\s*$", first)
+    corner = re.match(r"^\*\s*(\w+)(\s+\w+=\S+)*\s*$", first)
     temperature = re.search(r"^\.temp\s+(\S+)", text, re.MULTILINE)
     vdd = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", text, re.MULTILINE)
     if not (corner and temperature and vdd):
@@ -161,6 +163,8 @@ def make_table(line_folder, model_folder=None, samp_folder=None):
         if model_corner != corner:
             raise ParameterError(f"model run {model_folder} is at {model_corner}, the line run at {corner}")
         loop = model_loop(model_folder)
+        # the model bench takes its standing current through the PFD
+        loop["pfd_offset"] = 0.0
         sources.append(f"model bench run {model_folder}")
     else:
         loop = dict(FIRST_LOOP)
