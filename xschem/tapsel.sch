@@ -214,7 +214,7 @@ C {devices/lab_pin.sym} 620 470 0 1 {name=l141 lab=cap}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l142 lab=f2p}
 C {devices/lab_pin.sym} 620 530 0 1 {name=l143 lab=ea2}
 C {devices/lab_pin.sym} 620 500 0 1 {name=l144 lab=vss}
-T {mux pair, crossed for the inverted tap} 660 460 0 0 0.2 0.2 {}
+T {mux pair, crossed for the inverted tap; t6 takes decode 3 and t8 decode 2, so the selects are Gray coded} 660 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 700 500 0 0 {name=QA2N model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 720 470 0 1 {name=l145 lab=can}
 C {devices/lab_pin.sym} 680 500 0 0 {name=l146 lab=f2n}
@@ -222,7 +222,7 @@ C {devices/lab_pin.sym} 720 530 0 1 {name=l147 lab=ea2}
 C {devices/lab_pin.sym} 720 500 0 1 {name=l148 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 600 650 0 0 {name=QA2T model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 620 620 0 1 {name=l149 lab=ea2}
-C {devices/lab_pin.sym} 580 650 0 0 {name=l150 lab=ga2}
+C {devices/lab_pin.sym} 580 650 0 0 {name=l150 lab=ga3}
 C {devices/lab_pin.sym} 620 680 0 1 {name=l151 lab=ra2}
 C {devices/lab_pin.sym} 620 650 0 1 {name=l152 lab=vss}
 C {sg13g2_pr/rsil.sym} 620 760 0 0 {name=RA2T w=1e-6 l=27e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
@@ -260,7 +260,7 @@ C {devices/lab_pin.sym} 1020 530 0 1 {name=l177 lab=ea3}
 C {devices/lab_pin.sym} 1020 500 0 1 {name=l178 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 900 650 0 0 {name=QA3T model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 920 620 0 1 {name=l179 lab=ea3}
-C {devices/lab_pin.sym} 880 650 0 0 {name=l180 lab=ga3}
+C {devices/lab_pin.sym} 880 650 0 0 {name=l180 lab=ga2}
 C {devices/lab_pin.sym} 920 680 0 1 {name=l181 lab=ra3}
 C {devices/lab_pin.sym} 920 650 0 1 {name=l182 lab=vss}
 C {sg13g2_pr/rsil.sym} 920 760 0 0 {name=RA3T w=1e-6 l=27e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
@@ -420,7 +420,7 @@ C {devices/lab_pin.sym} 1820 470 0 1 {name=l293 lab=cbp}
 C {devices/lab_pin.sym} 1780 500 0 0 {name=l294 lab=f1p}
 C {devices/lab_pin.sym} 1820 530 0 1 {name=l295 lab=eb2}
 C {devices/lab_pin.sym} 1820 500 0 1 {name=l296 lab=vss}
-T {mux pair, crossed for the inverted tap} 1860 460 0 0 0.2 0.2 {}
+T {mux pair, crossed for the inverted tap; t5 takes decode 3 and t7 decode 2, so the selects are Gray coded} 1860 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1900 500 0 0 {name=QB2N model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1920 470 0 1 {name=l297 lab=cbn}
 C {devices/lab_pin.sym} 1880 500 0 0 {name=l298 lab=f1n}
@@ -428,7 +428,7 @@ C {devices/lab_pin.sym} 1920 530 0 1 {name=l299 lab=eb2}
 C {devices/lab_pin.sym} 1920 500 0 1 {name=l300 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1800 650 0 0 {name=QB2T model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1820 620 0 1 {name=l301 lab=eb2}
-C {devices/lab_pin.sym} 1780 650 0 0 {name=l302 lab=gb2}
+C {devices/lab_pin.sym} 1780 650 0 0 {name=l302 lab=gb3}
 C {devices/lab_pin.sym} 1820 680 0 1 {name=l303 lab=rb2}
 C {devices/lab_pin.sym} 1820 650 0 1 {name=l304 lab=vss}
 C {sg13g2_pr/rsil.sym} 1820 760 0 0 {name=RB2T w=1e-6 l=27e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
@@ -466,7 +466,7 @@ C {devices/lab_pin.sym} 2220 530 0 1 {name=l329 lab=eb3}
 C {devices/lab_pin.sym} 2220 500 0 1 {name=l330 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2100 650 0 0 {name=QB3T model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 2120 620 0 1 {name=l331 lab=eb3}
-C {devices/lab_pin.sym} 2080 650 0 0 {name=l332 lab=gb3}
+C {devices/lab_pin.sym} 2080 650 0 0 {name=l332 lab=gb2}
 C {devices/lab_pin.sym} 2120 680 0 1 {name=l333 lab=rb3}
 C {devices/lab_pin.sym} 2120 650 0 1 {name=l334 lab=vss}
 C {sg13g2_pr/rsil.sym} 2120 760 0 0 {name=RB3T w=1e-6 l=27e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
