@@ -21,7 +21,7 @@ Plan review
      - high
      - A probe reads short only when t1 to t4 all sample low.
      - Logic bench from reset at 2.7 and 3.0 GHz with the slow-corner band table, model cold start at slow.
-     - not run yet
+     - Logic bench (Icarus around the phase-domain plant): the scripted R1 line keeps band 2, slow 3.0 and 2.7 GHz lock in band 1 in 71 cycles, at 3.72 GHz (where slow band 4 is 1.15 periods) the logic keeps band 0 and locks; the t4-alone logic fault fails 9 checks. Model cold start at slow, 3 GHz: no harmonic lock, 0.757 us. Note that today's slow table needs 3.3 GHz or more before band 4 aliases
    * - R2
      - Released 30 ps short, a PFD that accepts C0's edge first pairs each reference edge with the following feedback edge and drives vctrl to the short end.
      - high
@@ -63,13 +63,13 @@ Plan review
      - medium
      - Four failed attempts set search_failed; with the band forced a vmon flag or a false lock does so at once.
      - Logic bench cases with an unreachable and a harmonic forced band.
-     - not run yet
+     - Logic bench, unreachable (typ 3 GHz, band 5) and harmonic (slow 3 GHz, band 5) forced bands: search failed set 18 and 16 cycles after the write, no release over 300 cycles, a restart relocks
    * - R9
      - A phase write from 15 to 79 moves both muxes to antiphase taps while they carry current, so the sampling clock loses an edge.
      - medium
      - The applied code steps once per logic cycle and a mux changes selection one cycle after its last cell has left it.
      - Logic bench check of selects against cell states; interpolator transient of the 15 to 79 write.
-     - not run yet
+     - Logic bench: the code moves one step a cycle and no mux switches while it carries a cell (walks and the 15 to 79 write, 64 steps and 4 boundary holds). Transistor transient of the 15 to 79 write (slew bench, typ, schematic): no lost or doubled edge, narrowest pulse 0.484 of a period
    * - R10
      - The 140 ns loop run ends before the logic's 32-cycle lock count, and CI added up to about 550 CPU minutes.
      - medium
@@ -107,7 +107,7 @@ Second review
      - high
      - While locked, the sequencer steps one band before vctrl reaches a trip, with the loop closed and no preset, and the phase disturbance is bounded.
      - Temperature ramps both ways in the model and the logic bench.
-     - not built yet
+     - Logic bench temperature ramps both ways and a tracked frequency step (model plant): vmon up steps to the next shorter band and down to the next longer one while locked, with the loop closed and no preset; lock held, no trip
    * - S3
      - Window levels divided from vdda move 5% with the supply, so at 2.375 V the preset reads band 0 long and the search fails.
      - high
@@ -125,4 +125,4 @@ Second review
      - medium
      - The flag is cleared by writing one to its status bit.
      - Logic bench loss of lock with reg_addr held at the status register.
-     - not built yet
+     - Logic bench: lock lost stays set under continuous reads at the status register, survives a write of 0 and a relock, clears on writing 1

@@ -64,3 +64,26 @@ This ngspice build prints only wall-clock analysis and elapsed times, even with 
 ## Duty cycle
 
 - Still open: the line loses 0.3 to 0.8% of duty a stage and the band-limited tap select enlarges it, so the sampling clock reads 51.2% at typical and 54.2% at slow, while obuf alone holds 50.0%.
+
+## Control logic
+
+- With band tracking only after lock, a cold start at slow 2.0085 and 2.5086 GHz never locked. Half a period sat 6 to 7 ps below a band's preset delay, the samplers (deciding 8 ps after C0 in the slow table) read that band short, the loop then needed vctrl above 2.0 V, the hi trip blocked the lock count, and four attempts set search failed after 1169 cycles. The lock wait now takes vmon's window requests too, so the release steps one band shorter and locks inside the window. A sweep of 25 such starts at typ and slow stays in the logic bench.
+- A phase-continuous 2 to 3 GHz step is followed by band tracking, so it cannot show loss of lock. That case now expects tracking, and the loss case jumps to 4.19 GHz at typ, where band 3 cannot reach two thirds of a period before tracking acts.
+- The out-of-range frequencies taken from the first loop (1.5 GHz at fast, 4 GHz at slow) are inside today's tables. The cases now place them from the typ table, at 0.64 and 6.46 GHz.
+- The first bench counted a passed case without its check record as clean, which hid cold-start records written under other names. The bench now refuses such a case.
+- A write lands one edge after it is driven, so the code may take one more step the old way before it turns. The slew bound and the search helper were corrected in the cases.
+- NumPy in the plant used several threads inside vvp (180 CPU s over 76 s of wall time). The bench sets one thread and then takes about 33 CPU s.
+
+## Phase-domain model
+
+- A function named `measure` in rawpi/model/blocks.py hid the module rawpi.measure, so the first model run died after the line sweep. The module is imported there as `traces`.
+- `write` after several noise analyses wrote the first analysis's spectrum every time. Each noise analysis leaves its totals plot current, so the deck steps back one plot before it writes.
+- A stage's noise kept rising past 1 THz through the varactors' gate and channel resistances. Stage noise is counted to 40 GHz, above which the next CML pair does not follow.
+- The varactor bias network is not one pole and one zero, because the bias dividers add a faster time constant. The fit misses by 4.4 to 6.0% at the slow corner's low window end and is held to 8%.
+- A single PFD step of 20 ps gave UP and DN gains that disagreed by 40%, because the pump's current at zero skew drifts for about 10 ns after the start. Each stepped run is now read against a zero-skew run beside it.
+- The PFD's reset shortens when one edge leads (74.6 ps at zero skew, 68.3 ps at 20 ps), so the charge per skew exceeds the static Icp and is not linear. The model carries the measured charge curve at 2, 5 and 12 ps.
+- ngspice gives a source's current into its positive terminal, so the pump's output into the source holding vctrl is +i(vvctrl). The first pump runs had both paths negative.
+- The pump deck's operating point with both switches on failed at fast and -40 C with 1 Tohm shunts. With 100 Mohm, as in the loop testbench, it converges.
+- A PWL corner next to a clock edge stopped the sweep at typ with a time step of 8e-24 s in rbias's npn thermal node. The ramp is a B-source with rounded corners and no breakpoint.
+- With the first loop's AC-coupled tap select the step table's buffer did not switch in its first 5 ns at slow, and the output mean drifted 6 to 21 mV at typ and fast, which put 3.6 to 16.8 ps of false INL into the table. The table is run again after 22 ns when the drift exceeds 1 mV.
+- The plant first paired the first rising feedback edge after enable with the next reference edge, which sends a release between half a period and a period long to 1.5 periods. The arm waits for a falling feedback edge, as the PFD does.
