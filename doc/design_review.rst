@@ -126,3 +126,141 @@ Second review
      - The flag is cleared by writing one to its status bit.
      - Logic bench loss of lock with reg_addr held at the status register.
      - Logic bench: lock lost stays set under continuous reads at the status register, survives a write of 0 and a relock, clears on writing 1
+
+Review of the first loop
+------------------------
+
+Reading the netlists and waveforms of the first loop's CI run found thirteen more cases (L1 to L13). Their fixes are designed and run on each block's own bench, but the top level with every fix merged finds no DC operating point at any corner (see doc/failures.md), so the design that CI runs still holds the first loop's line, samplers, tap select, interpolator, buffer, PFD and pump. A result below says which of the two it comes from. Every figure is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 17 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - L1
+     - Mismatch sample at typ, 3 GHz: stage means grow along the line until S4 stops switching; 15 of 16 line samples fail.
+     - high
+     - An offset loop on every line stage, both edges read, a lost clock fails the sample.
+     - Line mismatch run, 16 samples, every band probed at the preset.
+     - Offset loops on their own bench: typ line with a spacing error of 0.600 ps, duties 49.98 to 50.02%. Two of 16 samples run, 1.71 and 3.43 ps of spacing error; a sample costs about 10 CPU minutes. Not in the design yet (open)
+   * - L2
+     - The tap select's 2 pF coupling has not settled when the buffer and interpolator read (45.99% duty at slow, code 48).
+     - high
+     - Tap select DC coupled, every bench measures after five time constants of its slowest path.
+     - Interpolator and buffer benches at three corners with their settling time.
+     - DC-coupled tap select on its own bench: buffer duty 50.012% at typ (settle 4 ns); slow and fast chain runs find no operating point. Not in the design yet (open)
+   * - L3
+     - The interpolator bench replays recorded taps through ideal sources with an ideal vbn.
+     - high
+     - The line's own transistors drive the tap select, all 128 codes, settled.
+     - Interpolator bench at three corners and in 10 mismatch samples.
+     - Interp bench on the line's transistors at typ: 0.567 ps interval INL mirrored, 0.597 ps in-order, monotonic. Slow finds no operating point, fast not run, a mismatch sample estimated at 40 CPU minutes (open)
+   * - L4
+     - A select change that flips both bits passes through a wrong tap.
+     - medium
+     - Gray-coded selects.
+     - Interpolator bench, INL per interval.
+     - Gray selects in the decoder and both tap selects. In the design: the first loop's tap select now decodes Gray; interp rows in CI. On the DC-coupled tap select, intervals 1 and 5 still show -0.41 ps at w = 2 in both fills (cause not found)
+   * - L5
+     - An interval hump of 0.7 to 0.95 ps near w = 9 from a limiting undegenerated obuf pair.
+     - medium
+     - obuf's first pair degenerated.
+     - Interpolator bench at typ, INL per interval.
+     - Degenerated obuf on its own bench: delay change for the mid-interval amplitude dip 0.12 ps at typ against 0.25 ps before (0.20 and 0.08 ps at slow and fast). Not in the design yet
+   * - L6
+     - S4's duty jumps 0.74% in one stage; sampler input load follows the clock phase.
+     - medium
+     - Samplers behind resistor-loaded CML buffer pairs; offset loops hold each stage's duty.
+     - Line bench, each tap's duty at three corners and in mismatch.
+     - Buffered samplers on their own bench: decision 15.2 ps before CK's crossing at typ; duties 49.98 to 50.02% at typ. Not in the design yet
+   * - L7
+     - 24 to 31 MHz of bandwidth against 15 to 25 MHz, slow pump mirrors, a first-order model off by 40%.
+     - high
+     - Icp near 0.8 mA, faster mirrors, a model with the sampled PFD, pump poles, the line's slow part and measured C.
+     - Model bandwidth at 2 and 3 GHz at three corners; loop bench 1% step against the model.
+     - Model in the design (see the loop bandwidth rows in CI). New pump on its own bench: Icp 815 uA typ, 531 slow, 1211 fast, mirror time constants 429/619 ps at typ (1 GHz target missed). Loop step comparison not run on the merged tree (open)
+   * - L8
+     - Slow process, 2.375 V, -40 C: 16 of 16 releases with the wrong sign.
+     - high
+     - Reset in both latch halves, reset delay from the flops' own latch stages, faster arm and disarm.
+     - pfdcp at three corners and at the crossings.
+     - New PFD on its own bench: no sign error at typ, slow, fast and at all five crossings (reset pulse 61 ps at the bad crossing against 113 ps). Not in the design yet
+   * - L9
+     - The loop bench gives no figure at fast, 2 GHz or slow, starts at a clock peak and sets vctrl by .ic.
+     - high
+     - Start from the preset switch through the level shifters with the clock at its mean, release on a clk_logic edge.
+     - Loop bench at typ, slow, fast and 2 GHz.
+     - Loop bench with those starts, on the first loop's blocks: locked at typ, slow, fast and typ 2 GHz (static +1.71, +2.35, +0.96, +2.02 ps). On the merged tree no operating point. Not in the design yet (open)
+   * - L10
+     - Band 0 at slow 3 GHz keeps only 6% margin.
+     - medium
+     - Bands recentred for at least 8% at each end.
+     - Line bench range rows with margins.
+     - Worst ends 5.8% at slow 3 GHz and 9.25% at fast 2 GHz, which add to 15.05%, so no shift reaches 8% at both ends; about 1% more tuning range is needed (open)
+   * - L11
+     - Mismatch samples 2, 3 and 8: the bias operating point fails.
+     - medium
+     - Operating point fixed at its cause.
+     - Every mismatch sample completes its operating point.
+     - Cause found in the samplers' CMOS converter (mirror diodes at zero current), replaced. vref starts in 16 of 16 samples. Line samples start from the nominal operating point as a guess. Not in the design yet
+   * - L12
+     - Both fills keep the same states within a cell, so nothing shows what mirrored fill is for.
+     - medium
+     - Estimated wire loads of the array in the pi schematic.
+     - Interpolator bench in both modes at three corners.
+     - Wire loads on their own bench at typ: mirrored 0.567 ps, in-order 0.597 ps interval INL. Not in the design yet
+   * - L13
+     - CI took 41 minutes with every mismatch sample stopped early.
+     - medium
+     - 240 CPU minutes for CI, every bench's CPU printed.
+     - A whole .ci/run timed, each bench's CPU in the README.
+     - Whole CI time and each bench's CPU time in the README; mismatch samples still stop early (open)
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 17 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - P1
+     - At 2.375 V and -40 C a follower ahead of a sampler saturates its clock pair.
+     - high
+     - A resistor-loaded CML buffer pair ahead of each sampler.
+     - samp bench at three corners and at 2.375 V, -40 C.
+     - Buffered samplers on their own bench: largest Vbc 0.168 V (clock) and 0.288 V (data) at typ, 0.160 and 0.272 V at fast, 2.375 V, -40 C. The cold crossings could not start vref from scratch. Not in the design yet
+   * - P2
+     - Offset loops with a 100 ns time constant need 430 ns to settle in every sample.
+     - high
+     - A fast state near 5 ns under reset or preset.
+     - Line, interpolator and buffer samples print settling and CPU; model cold start holds the acquire time.
+     - Model cold start in the design: 0.757 us at 3 GHz with 32 ns of reset and preset. Offset loops on their own bench settle in about 15 ns in mismatch samples, so a line sample costs about 10 CPU minutes. Not in the design yet
+   * - P3
+     - A selected mux pair loads its tap more than a deselected one.
+     - medium
+     - Always-on tap-select inputs, steered by cascodes.
+     - Interpolator bench, steps at codes 16, 32, 80 and 96.
+     - Always-on steered pairs on their own bench at typ: 2.64, 2.69, 2.64, 2.69 ps. Not in the design yet
+   * - P4
+     - A boundary step can put a cell on a mux that is switching.
+     - medium
+     - At a boundary the slew holds w = 0 one extra cycle.
+     - Logic bench walks up, down and reversing at every boundary.
+     - Logic bench: no failed check; a same-edge switch mutant fails 345 checks
+   * - P5
+     - A line warming after lock passes 1.9 V unseen.
+     - medium
+     - Window comparators near 1.85 and 1.25 V that request a band step.
+     - vmon bench for the new levels; logic bench temperature ramps.
+     - Logic bench ramps 27 to 125 C and 27 to -40 C: band steps in the right direction, lock held. Window comparators on their own bench: trips 1.8494 and 1.2505 V at typ, within 3 mV at slow and fast. Not in the design yet

@@ -81,6 +81,23 @@ cell[i] is the physical state of cell i: 1 puts its current in its right-hand in
 
 The fill decoder is rtl/rawpi_fill.sv, whose cell output is the vector cells[15:0] because cell is a reserved word in SystemVerilog. `make table` runs it in Icarus over every code in both modes and writes build/rtl/fill_table.csv with the columns mode (0 mirrored, 1 in-order), code, sel_a, sel_b and cell0 to cell15.
 
+## Phase-domain model
+
+The model (rawpi/model/) describes the loop between two compares as an exact linear state model, sampled once a reference cycle at the PFD. Its states are vctrl, the voltage behind the varactor bias network, and the two mirror poles of each pump path. The line's delay follows vctrl through its fast gain and, with share 1 - r, through the slow part behind tau_slow. The standing current of the PFD and pump at zero skew sets the static offset, and the measured charge against skew (2, 5 and 12 ps) replaces a linear Icp where it is given. The bandwidth is the first -3 dB crossing of H = P/(1 + P).
+
+The model bench (benches/model.py) measures every input at the corner from the transistor netlists and shares nothing with another bench:
+
+- the line in the band that the sequencer's search picks, swept down the window for the lock point and its static gain, with AC runs of vctrl's admittance at the lock point and both window ends (C, the share behind the bias network, r and tau_slow);
+- the PFD and pump at the lock vctrl, as a zero-skew run and two skew staircases read against it, then the pump's static currents over 1.1 to 2.0 V;
+- the tap select, interpolator and buffer on testbench taps, for the step table of codes 0 to 15 and their slews;
+- .noise of the receiver, a line stage, the tap select with the interpolator, the buffer and the pump at their bias points (option klu=0, because KLU breaks .noise).
+
+Random jitter is an estimate. Each block's output noise density is divided by its simulated slew squared, folded into 0 to fin/2 because the timing is sampled once a period, shaped by the loop (the line and receiver by 1/(1 + P), the pump by its transfer to vctrl), and integrated over 100 kHz to 1.5 GHz. The transient runs are noiseless, so no jitter is read from them. `make noise` draws the phase noise by source from a typical 3 GHz run (doc/phase_noise.png).
+
+Cold start runs the sequencer's timing on the plant with the lock band's measured curve: reset and preset long enough for the offset loops' fast acquisition (25 ns, in whole logic cycles), three search steps of 8 waits and 4 samples, release, the 32-cycle lock count and settling to 1.5 ps.
+
+The same package gives the logic testbench its plant (rawpi/model/plant.py), with band tables for typ, slow and fast generated from line and model bench runs by tools/band_tables.py.
+
 ## Control logic
 
 rawpi_ctrl runs on clk_logic (fin/32). It is split into rawpi_sync (two-flop synchronisers), rawpi_seq (search, lock, tracking, failure), rawpi_slew (code slew and mux selects) and rawpi_fill (decoder). Every flop has an asynchronous active-low reset, and rst_n is released through two flops.

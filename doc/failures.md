@@ -87,3 +87,23 @@ This ngspice build prints only wall-clock analysis and elapsed times, even with 
 - A PWL corner next to a clock edge stopped the sweep at typ with a time step of 8e-24 s in rbias's npn thermal node. The ramp is a B-source with rounded corners and no breakpoint.
 - With the first loop's AC-coupled tap select the step table's buffer did not switch in its first 5 ns at slow, and the output mean drifted 6 to 21 mV at typ and fast, which put 3.6 to 16.8 ps of false INL into the table. The table is run again after 22 ns when the drift exceeds 1 mV.
 - The plant first paired the first rising feedback edge after enable with the next reference edge, which sends a release between half a period and a period long to 1.5 periods. The arm waits for a falling feedback edge, as the PFD does.
+
+## Merged top level has no operating point
+
+The offset loops, the buffered samplers, the DC-coupled Gray tap select with the interpolator's wire loads, the degenerated obuf with its duty loop, and the new PFD and pump were each designed and run on their own benches. Merged, the whole loop finds no DC operating point at typ, slow or fast, and the chain decks of the interpolator and buffer benches fail the same way at slow (and at fast for some codes). Dynamic and true gmin stepping, source stepping and the transient operating point all fail. The first log line is an npn13G2 self-heating node receiving NaN ("The temperature limiting function received NaN"), after which every node is NaN and the first singular node named is the inner node of an rppd degeneration resistor in an interpolator half that is switched off (xpi.xre4ln), or vref's npn xqr0 in the chain decks.
+
+- Tried without success: gmin from 1e-12 to 1e-9, rshunt from 1e7 to 1e12 and none, the Sparse solver, noopiter, .nodeset of the floating interpolator nodes, .nodeset of all nodes from the line's own operating point, the transient operating point, and a power-up transient with `uic` (it runs, but vref has not started after 12 ns).
+- The loop's operating point converges only with all four of dstage, samp, tapsel and obuf as in the first loop; each new cell alone breaks it.
+- In the PFD, a reset asserted while disarmed now defines both master halves at the operating point, where they sat at their metastable point before. That fixed the PFD's own part but not the whole loop.
+- Not fixed. The design that CI runs keeps the first loop's cells, with its tap select changed to decode the Gray selects.
+
+## Third-round block work
+
+- Line offset loops: with 0.6 V at balance a fully steered error amplifier saturated the correction tail, whose base current pulled the shared vbn on Newton's iterates. The amplifier loads were halved (0.3 V at balance), which also halves the loop's gain.
+- Line mismatch samples: the stage means start 99 to 360 mV off and the fast-state loops need 12 to 15 ns to pull them in, so a probe at 8 ns found no clock and a servo switched on at 4 ns drove vctrl to -1.3 V. Probes now start at 22.5 ns and the servo at 14 ns with vctrl clamped to the window. A sample then costs about 10 CPU minutes.
+- Slow corner, long bands: the clock fades along the line (S4 swing down to 66 mV against 225 mV at C0), so the line sweep loses the clock in bands 4 to 7. A chip at slow near 2 GHz would see the same. The fix belongs in the stage and is not made.
+- Samplers: the CMOS converter's mirror diodes carried no current when the slave was fully steered, which stopped the operating point in mismatch samples (L11). It is replaced by a resistor-loaded PMOS pair.
+- Tap select: a switched tail heats for 5 ns after every mux change (3 K, 4% of its current), so each pair now conducts always and cascodes steer it. The cells' Cbc pulled the band-limited buses with the code (6.6 ps across an interval), fixed by neutralising devices. The first decode left a pulled-down cascode base only 0.15 V below vdda and a floating node between series switches, both mended.
+- obuf: without followers the output pair's input capacitance loaded the degenerated stage (0.59 ps of amplitude to delay). An integrator capacitor to ground stepped the duty from 50.0 to 28.9% at release. Both mended.
+- PFD and pump: at the bad crossing the first loop's PFD was reproduced with 15 of 16 wrong releases. A pump sink under an npn cascode saturated and gave DN at half of UP, so the sink is a cascoded hv NMOS mirror. vref alone finds no operating point at -40 C with ss or typical MOS, caused by the self-heating nodes in its coupled core and level loops. Not fixed.
+- Benches: the interpolator transient's stop time was written with four digits, so each run ended 3 ps short and lost its last edge. ngspice substituted a sum of parameters without parentheses inside a B-source, which inverted en in the pfdcp bench, so every such term is a named parameter. A pwl() runs its last segment on past its last point, so each now ends flat.
