@@ -214,7 +214,7 @@ C {devices/lab_pin.sym} 620 470 0 1 {name=l141 lab=cap}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l142 lab=f2p}
 C {devices/lab_pin.sym} 620 530 0 1 {name=l143 lab=ea2}
 C {devices/lab_pin.sym} 620 500 0 1 {name=l144 lab=vss}
-T {mux pair, crossed for the inverted tap; t6 takes decode 3 and t8 decode 2, so the selects are Gray coded} 660 460 0 0 0.2 0.2 {}
+T {mux pair, crossed for the inverted tap; t6 decodes 11 and t8 decodes 10, so the selects are Gray coded} 660 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 700 500 0 0 {name=QA2N model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 720 470 0 1 {name=l145 lab=can}
 C {devices/lab_pin.sym} 680 500 0 0 {name=l146 lab=f2n}
@@ -222,7 +222,7 @@ C {devices/lab_pin.sym} 720 530 0 1 {name=l147 lab=ea2}
 C {devices/lab_pin.sym} 720 500 0 1 {name=l148 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 600 650 0 0 {name=QA2T model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 620 620 0 1 {name=l149 lab=ea2}
-C {devices/lab_pin.sym} 580 650 0 0 {name=l150 lab=ga3}
+C {devices/lab_pin.sym} 580 650 0 0 {name=l150 lab=ga2}
 C {devices/lab_pin.sym} 620 680 0 1 {name=l151 lab=ra2}
 C {devices/lab_pin.sym} 620 650 0 1 {name=l152 lab=vss}
 C {sg13g2_pr/rsil.sym} 620 760 0 0 {name=RA2T w=1e-6 l=27e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
@@ -235,7 +235,7 @@ C {devices/lab_pin.sym} 620 930 0 1 {name=l157 lab=ha2}
 C {devices/lab_pin.sym} 620 900 0 1 {name=l158 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 1000 0 0 {name=MA2S0 l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 970 0 1 {name=l159 lab=ha2}
-C {devices/lab_pin.sym} 580 1000 0 0 {name=l160 lab=sela0b}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l160 lab=sela0}
 C {devices/lab_pin.sym} 620 1030 0 1 {name=l161 lab=ga2}
 C {devices/lab_pin.sym} 620 1000 0 1 {name=l162 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 900 0 0 {name=MA2D1 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -245,7 +245,7 @@ C {devices/lab_pin.sym} 740 930 0 1 {name=l165 lab=vss}
 C {devices/lab_pin.sym} 740 900 0 1 {name=l166 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 1000 0 0 {name=MA2D0 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 970 0 1 {name=l167 lab=ga2}
-C {devices/lab_pin.sym} 700 1000 0 0 {name=l168 lab=sela0}
+C {devices/lab_pin.sym} 700 1000 0 0 {name=l168 lab=sela0b}
 C {devices/lab_pin.sym} 740 1030 0 1 {name=l169 lab=vss}
 C {devices/lab_pin.sym} 740 1000 0 1 {name=l170 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 900 500 0 0 {name=QA3P model=npn13G2 spiceprefix=X Nx=1}
@@ -260,7 +260,7 @@ C {devices/lab_pin.sym} 1020 530 0 1 {name=l177 lab=ea3}
 C {devices/lab_pin.sym} 1020 500 0 1 {name=l178 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 900 650 0 0 {name=QA3T model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 920 620 0 1 {name=l179 lab=ea3}
-C {devices/lab_pin.sym} 880 650 0 0 {name=l180 lab=ga2}
+C {devices/lab_pin.sym} 880 650 0 0 {name=l180 lab=ga3}
 C {devices/lab_pin.sym} 920 680 0 1 {name=l181 lab=ra3}
 C {devices/lab_pin.sym} 920 650 0 1 {name=l182 lab=vss}
 C {sg13g2_pr/rsil.sym} 920 760 0 0 {name=RA3T w=1e-6 l=27e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
@@ -273,7 +273,7 @@ C {devices/lab_pin.sym} 920 930 0 1 {name=l187 lab=ha3}
 C {devices/lab_pin.sym} 920 900 0 1 {name=l188 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 1000 0 0 {name=MA3S0 l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 970 0 1 {name=l189 lab=ha3}
-C {devices/lab_pin.sym} 880 1000 0 0 {name=l190 lab=sela0}
+C {devices/lab_pin.sym} 880 1000 0 0 {name=l190 lab=sela0b}
 C {devices/lab_pin.sym} 920 1030 0 1 {name=l191 lab=ga3}
 C {devices/lab_pin.sym} 920 1000 0 1 {name=l192 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1020 900 0 0 {name=MA3D1 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -283,7 +283,7 @@ C {devices/lab_pin.sym} 1040 930 0 1 {name=l195 lab=vss}
 C {devices/lab_pin.sym} 1040 900 0 1 {name=l196 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1020 1000 0 0 {name=MA3D0 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1040 970 0 1 {name=l197 lab=ga3}
-C {devices/lab_pin.sym} 1000 1000 0 0 {name=l198 lab=sela0b}
+C {devices/lab_pin.sym} 1000 1000 0 0 {name=l198 lab=sela0}
 C {devices/lab_pin.sym} 1040 1030 0 1 {name=l199 lab=vss}
 C {devices/lab_pin.sym} 1040 1000 0 1 {name=l200 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 500 0 0 {name=MIA0P l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -420,7 +420,7 @@ C {devices/lab_pin.sym} 1820 470 0 1 {name=l293 lab=cbp}
 C {devices/lab_pin.sym} 1780 500 0 0 {name=l294 lab=f1p}
 C {devices/lab_pin.sym} 1820 530 0 1 {name=l295 lab=eb2}
 C {devices/lab_pin.sym} 1820 500 0 1 {name=l296 lab=vss}
-T {mux pair, crossed for the inverted tap; t5 takes decode 3 and t7 decode 2, so the selects are Gray coded} 1860 460 0 0 0.2 0.2 {}
+T {mux pair, crossed for the inverted tap; t5 decodes 11 and t7 decodes 10, so the selects are Gray coded} 1860 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1900 500 0 0 {name=QB2N model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1920 470 0 1 {name=l297 lab=cbn}
 C {devices/lab_pin.sym} 1880 500 0 0 {name=l298 lab=f1n}
@@ -428,7 +428,7 @@ C {devices/lab_pin.sym} 1920 530 0 1 {name=l299 lab=eb2}
 C {devices/lab_pin.sym} 1920 500 0 1 {name=l300 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1800 650 0 0 {name=QB2T model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1820 620 0 1 {name=l301 lab=eb2}
-C {devices/lab_pin.sym} 1780 650 0 0 {name=l302 lab=gb3}
+C {devices/lab_pin.sym} 1780 650 0 0 {name=l302 lab=gb2}
 C {devices/lab_pin.sym} 1820 680 0 1 {name=l303 lab=rb2}
 C {devices/lab_pin.sym} 1820 650 0 1 {name=l304 lab=vss}
 C {sg13g2_pr/rsil.sym} 1820 760 0 0 {name=RB2T w=1e-6 l=27e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
@@ -441,7 +441,7 @@ C {devices/lab_pin.sym} 1820 930 0 1 {name=l309 lab=hb2}
 C {devices/lab_pin.sym} 1820 900 0 1 {name=l310 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1000 0 0 {name=MB2S0 l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 970 0 1 {name=l311 lab=hb2}
-C {devices/lab_pin.sym} 1780 1000 0 0 {name=l312 lab=selb0b}
+C {devices/lab_pin.sym} 1780 1000 0 0 {name=l312 lab=selb0}
 C {devices/lab_pin.sym} 1820 1030 0 1 {name=l313 lab=gb2}
 C {devices/lab_pin.sym} 1820 1000 0 1 {name=l314 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1920 900 0 0 {name=MB2D1 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -451,7 +451,7 @@ C {devices/lab_pin.sym} 1940 930 0 1 {name=l317 lab=vss}
 C {devices/lab_pin.sym} 1940 900 0 1 {name=l318 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1920 1000 0 0 {name=MB2D0 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1940 970 0 1 {name=l319 lab=gb2}
-C {devices/lab_pin.sym} 1900 1000 0 0 {name=l320 lab=selb0}
+C {devices/lab_pin.sym} 1900 1000 0 0 {name=l320 lab=selb0b}
 C {devices/lab_pin.sym} 1940 1030 0 1 {name=l321 lab=vss}
 C {devices/lab_pin.sym} 1940 1000 0 1 {name=l322 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2100 500 0 0 {name=QB3P model=npn13G2 spiceprefix=X Nx=1}
@@ -466,7 +466,7 @@ C {devices/lab_pin.sym} 2220 530 0 1 {name=l329 lab=eb3}
 C {devices/lab_pin.sym} 2220 500 0 1 {name=l330 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2100 650 0 0 {name=QB3T model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 2120 620 0 1 {name=l331 lab=eb3}
-C {devices/lab_pin.sym} 2080 650 0 0 {name=l332 lab=gb2}
+C {devices/lab_pin.sym} 2080 650 0 0 {name=l332 lab=gb3}
 C {devices/lab_pin.sym} 2120 680 0 1 {name=l333 lab=rb3}
 C {devices/lab_pin.sym} 2120 650 0 1 {name=l334 lab=vss}
 C {sg13g2_pr/rsil.sym} 2120 760 0 0 {name=RB3T w=1e-6 l=27e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
@@ -479,7 +479,7 @@ C {devices/lab_pin.sym} 2120 930 0 1 {name=l339 lab=hb3}
 C {devices/lab_pin.sym} 2120 900 0 1 {name=l340 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1000 0 0 {name=MB3S0 l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 970 0 1 {name=l341 lab=hb3}
-C {devices/lab_pin.sym} 2080 1000 0 0 {name=l342 lab=selb0}
+C {devices/lab_pin.sym} 2080 1000 0 0 {name=l342 lab=selb0b}
 C {devices/lab_pin.sym} 2120 1030 0 1 {name=l343 lab=gb3}
 C {devices/lab_pin.sym} 2120 1000 0 1 {name=l344 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2220 900 0 0 {name=MB3D1 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -489,7 +489,7 @@ C {devices/lab_pin.sym} 2240 930 0 1 {name=l347 lab=vss}
 C {devices/lab_pin.sym} 2240 900 0 1 {name=l348 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2220 1000 0 0 {name=MB3D0 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2240 970 0 1 {name=l349 lab=gb3}
-C {devices/lab_pin.sym} 2200 1000 0 0 {name=l350 lab=selb0b}
+C {devices/lab_pin.sym} 2200 1000 0 0 {name=l350 lab=selb0}
 C {devices/lab_pin.sym} 2240 1030 0 1 {name=l351 lab=vss}
 C {devices/lab_pin.sym} 2240 1000 0 1 {name=l352 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 500 0 0 {name=MIB0P l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
