@@ -97,6 +97,10 @@ The offset loops, the buffered samplers, the DC-coupled Gray tap select with the
 - In the PFD, a reset asserted while disarmed now defines both master halves at the operating point, where they sat at their metastable point before. That fixed the PFD's own part but not the whole loop.
 - Not fixed. The design that CI runs keeps the first loop's cells, with its tap select changed to decode the Gray selects.
 
+## Gray decode in the first loop's tap select
+
+The first loop's tap select was made to decode Gray selects by swapping the decode outputs on the tail bases of the t6 and t8 pairs (t5 and t7 on mux B). At the operating point, with every select low, the circuit is the same as before, but the line's levels deck at fast then failed its operating point (singular at S4's varactor bias resistor, as in L11), and so did every fast run that holds the line. Only the matrix's node order had changed. The swap now sits on the decode switches' gates, and the fast operating point converges again. The same fragility stops the merged top level, above.
+
 ## Third-round block work
 
 - Line offset loops: with 0.6 V at balance a fully steered error amplifier saturated the correction tail, whose base current pulled the shared vbn on Newton's iterates. The amplifier loads were halved (0.3 V at balance), which also halves the loop's gain.
