@@ -33,33 +33,36 @@ Every figure here is from the schematics, simulated in ngspice by `signoff run s
 
 ## Performance
 
+Figures from the schematics in the clean-clone CI run of commit 7ec5665, except the model rows, which come from the phase-domain model fed by transistor measurements at each corner. Random jitter is an estimate from .noise sensitivities and device noise.
+
 | figure | limit | typ | slow | fast | bench |
 | --- | --- | --- | --- | --- | --- |
 | locks from 30 ps short at 3 GHz | yes | yes | - | - | loop |
-| static phase error | 6 ps | +1.0 ps | - | - | loop |
-| power, both supplies | 150 mW | 101 mW | | | loop |
-| highest frequency, band 0 at the top of the window | 3.0 GHz | 4.61 GHz | 3.18 GHz | 6.24 GHz | line |
+| static phase error | within 6 ps | +1.04 ps | - | - | loop |
+| power, both supplies | 150 mW | 102.4 mW | | | loop |
+| highest frequency, band 0 at the top of the window | 3.0 GHz | 4.61 GHz | 3.19 GHz | 6.24 GHz | line |
 | lowest frequency, band 7 at the bottom of the window | 2.0 GHz | 1.13 GHz | 0.80 GHz | 1.75 GHz | line |
-| smallest band overlap | 5% | 7.4% | 5.5% | 7.5% | line |
+| smallest band overlap | 5% | 7.4% | 5.6% | 7.5% | line |
 | tap spacing error | 4 ps | 0.72 ps | 0.80 ps | 0.58 ps | line |
-| capacitance on vctrl | | 665 fF | 611 fF | 770 fF | line |
-| C0 to CK skew | | 4.2 ps | 8.0 ps | 2.7 ps | line |
-| duty cycle at the samplers' load | 48 to 52% | 51.2% | 54.2% | - | buffer |
-| added jitter, 25 mV of 10 MHz ripple | 2 ps pk-pk | 0.18 ps | | | loop |
+| duty cycle at the samplers' load | 48 to 52% | 51.2% | 54.1% | - | buffer |
+| loop bandwidth at 3 GHz / 2 GHz | 8 to 50 MHz | 23.2 / 14.3 MHz | 22.9 / 19.8 MHz | 22.2 / 17.0 MHz | model |
+| random jitter at 3 GHz / 2 GHz, 100 kHz to 1.5 GHz (estimate) | 0.5 ps rms | 0.67 / 0.77 ps | 1.05 / 1.12 ps | 0.47 / 0.53 ps | model |
+| cold start at 3 GHz / 2 GHz | 2 us | 0.76 / 1.12 us | 0.76 / 1.12 us | 0.76 / 1.12 us | model |
+| added jitter, 25 mV of 10 MHz ripple | 2 ps pk-pk | 0.29 ps | | | loop |
 
 ## Interpolator in both fill modes
 
 | figure | limit | fill | typ | slow | fast |
 | --- | --- | --- | --- | --- | --- |
-| INL within a tap interval | 1.3 ps | mirrored | 0.95 ps | 3.07 ps | 1.87 ps |
-| | | in-order | 0.87 ps | 2.93 ps | 1.92 ps |
-| phase INL over 128 codes | 6 ps | mirrored | 0.70 ps | 1.58 ps | 0.98 ps |
-| | | in-order | 0.69 ps | 1.65 ps | 1.02 ps |
+| INL within a tap interval | 1.3 ps | mirrored | 0.86 ps | 1.67 ps | 1.68 ps |
+| | | in-order | 0.80 ps | 1.73 ps | 1.91 ps |
+| phase INL over 128 codes | 6 ps | mirrored | 0.80 ps | 1.63 ps | 1.01 ps |
+| | | in-order | 0.76 ps | 1.35 ps | 1.05 ps |
 | monotonic | yes | mirrored | yes | yes | yes |
 | | | in-order | yes | yes | yes |
 
-The in-order rows are printed for comparison and gate nothing.
+The in-order rows are printed for comparison and gate nothing. In this design both fills keep the physical states within one cell and the schematic holds no wire loads of the array, so the two modes differ only by noise. The pi schematic with estimated wire loads gave 0.567 ps mirrored against 0.597 ps in-order at typ on its own bench, and is not in this design yet.
 
 ## Not yet given
 
-Random jitter, loop bandwidth and cold start need the phase-domain model, which is not built. The mismatch figures of tap spacing, interpolator INL and duty cycle are not available: the line search stops in the mismatch samples, and the interpolator and buffer benches are too slow to run their samples in CI yet.
+The loop's figures at slow, fast and 2 GHz are not available: at slow 3 GHz band 0 at the preset is only about 10 ps short of half a period, so the 30 ps short release cannot be placed, and at fast and at 2 GHz the loop deck stops at its operating point or first time point. The mismatch figures of tap spacing, interpolator INL and duty cycle are not available, because this design has no offset loops and the interpolator and buffer samples are too slow to run in CI. The loop bandwidth at the low end of the window falls to 5.3 to 10 MHz in the model.
