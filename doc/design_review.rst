@@ -57,7 +57,7 @@ Plan review
      - high
      - Band-limited tap-select outputs, degenerated cells.
      - Interpolator bench at typical without mismatch, both fill modes.
-     - interp (schematic) at typ: 0.95 ps interval INL mirrored, 0.87 ps in-order; monotonic in both
+     - interp (schematic) at typ in CI: 0.86 ps interval INL mirrored, 0.80 ps in-order; monotonic in both
    * - R8
      - With an unreachable band forced, vmon drops lock, the search restores the forced band and this repeats with no failure flag.
      - medium
@@ -75,7 +75,7 @@ Plan review
      - medium
      - Loop lock read from the waveforms; the logic flag judged by the logic bench; CPU budget per bench.
      - Each bench logs its CPU time; a whole signoff run timed on 8 cores.
-     - cpu_s in every bench (wall time for the deck benches); loop 945 CPU s at typ, line 383 to 598, interp about 760, buffer about 1200; whole signoff run timed in CI
+     - cpu_s in every bench; loop 1002 CPU s at typ, line 406 to 441, interp 682 to 934, buffer 407 to 484, model 314 to 639 a run; the whole CI took 53 minutes on 8 cores (README)
    * - R11
      - The tuning budget was exactly 4.0:1 with no margin.
      - medium
@@ -165,7 +165,7 @@ Reading the netlists and waveforms of the first loop's CI run found thirteen mor
      - medium
      - Gray-coded selects.
      - Interpolator bench, INL per interval.
-     - Gray selects in the decoder and both tap selects. In the design: the first loop's tap select now decodes Gray; interp rows in CI. On the DC-coupled tap select, intervals 1 and 5 still show -0.41 ps at w = 2 in both fills (cause not found)
+     - Gray selects in the decoder and both tap selects. In the design, the first loop's tap select decodes Gray on its switch gates: interval INL 0.86, 1.67 and 1.68 ps at typ, slow and fast in CI, against 0.95, 3.07 and 1.87 ps with the binary selects. On the DC-coupled tap select, intervals 1 and 5 still show -0.41 ps at w = 2 in both fills (cause not found)
    * - L5
      - An interval hump of 0.7 to 0.95 ps near w = 9 from a limiting undegenerated obuf pair.
      - medium
