@@ -239,7 +239,7 @@ Review of the revised plan
      - high
      - A resistor-loaded CML buffer pair ahead of each sampler.
      - samp bench at three corners and at 2.375 V, -40 C.
-     - Buffered samplers on their own bench: largest Vbc 0.168 V (clock) and 0.288 V (data) at typ, 0.160 and 0.272 V at fast, 2.375 V, -40 C. The cold crossings could not start vref from scratch. Not in the design yet
+     - Buffered samplers on their own bench: largest Vbc 0.168 V (clock) and 0.288 V (data) at typ, 0.160 and 0.272 V at fast, 2.375 V, -40 C (with the samplers' earlier CMOS converter, before it was replaced). The cold crossings could not start vref from scratch. Not in the design yet
    * - P2
      - Offset loops with a 100 ns time constant need 430 ns to settle in every sample.
      - high

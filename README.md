@@ -40,7 +40,7 @@ Every figure below comes from the schematics, because no block is drawn yet, and
 | added jitter for 25 mV of 10 MHz supply ripple (stretch) | 2 ps pk-pk | 0.29 ps | | | loop |
 | control logic bench: failed checks, cases, unknowns after reset | 0, at least 7, 0 | 0, 27, 0 | | | logic |
 
-A dash is a figure that the run did not give. At slow the loop bench stops before the release, because band 0 at the preset is only about 10 ps short of half a period. The fast buffer run and the line, interpolator and buffer mismatch samples stop at their operating point or for their cost (see signoff/pending). The interval INL misses 1.3 ps at slow and fast.
+A dash is a figure that the run did not give. At slow the loop bench stops before the release, because band 0 at the preset is only about 10 ps short of half a period, and at fast the loop deck finds no operating point. The ripple figure is read over about a third of one 10 MHz ripple period, which is less than the specification asks (see signoff/pending). The fast buffer run and the line, interpolator and buffer mismatch samples stop at their operating point or for their cost (see signoff/pending). The interval INL misses 1.3 ps at slow and fast.
 
 The circuits designed since the first loop (offset loops on every line stage, buffered samplers, a DC-coupled Gray tap select with the array's wire loads, a degenerated buffer with a duty loop, a new PFD and pump, vmon's window comparators) meet their rows on their own benches but are not in this design yet: merged, the top level finds no DC operating point (doc/failures.md). doc/design_review.rst gives each case with its result.
 

@@ -44,11 +44,13 @@ Figures from the schematics in the clean-clone CI run of commit 7ec5665, except 
 | lowest frequency, band 7 at the bottom of the window | 2.0 GHz | 1.13 GHz | 0.80 GHz | 1.75 GHz | line |
 | smallest band overlap | 5% | 7.4% | 5.6% | 7.5% | line |
 | tap spacing error | 4 ps | 0.72 ps | 0.80 ps | 0.58 ps | line |
+| capacitance on vctrl | | 665 fF | 611 fF | 770 fF | line |
+| C0 to CK skew | | 4.2 ps | 8.0 ps | 2.7 ps | line |
 | duty cycle at the samplers' load | 48 to 52% | 51.2% | 54.1% | - | buffer |
 | loop bandwidth at 3 GHz / 2 GHz | 8 to 50 MHz | 23.2 / 14.3 MHz | 22.9 / 19.8 MHz | 22.2 / 17.0 MHz | model |
 | random jitter at 3 GHz / 2 GHz, 100 kHz to 1.5 GHz (estimate) | 0.5 ps rms | 0.67 / 0.77 ps | 1.05 / 1.12 ps | 0.47 / 0.53 ps | model |
 | cold start at 3 GHz / 2 GHz | 2 us | 0.76 / 1.12 us | 0.76 / 1.12 us | 0.76 / 1.12 us | model |
-| added jitter, 25 mV of 10 MHz ripple | 2 ps pk-pk | 0.29 ps | | | loop |
+| added jitter, 25 mV of 10 MHz ripple, read over about a third of a ripple period | 2 ps pk-pk | 0.29 ps | | | loop |
 
 ## Interpolator in both fill modes
 

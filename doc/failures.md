@@ -92,9 +92,10 @@ This ngspice build prints only wall-clock analysis and elapsed times, even with 
 
 The offset loops, the buffered samplers, the DC-coupled Gray tap select with the interpolator's wire loads, the degenerated obuf with its duty loop, and the new PFD and pump were each designed and run on their own benches. Merged, the whole loop finds no DC operating point at typ, slow or fast, and the chain decks of the interpolator and buffer benches fail the same way at slow (and at fast for some codes). Dynamic and true gmin stepping, source stepping and the transient operating point all fail. The first log line is an npn13G2 self-heating node receiving NaN ("The temperature limiting function received NaN"), after which every node is NaN and the first singular node named is the inner node of an rppd degeneration resistor in an interpolator half that is switched off (xpi.xre4ln), or vref's npn xqr0 in the chain decks.
 
-- Tried without success: gmin from 1e-12 to 1e-9, rshunt from 1e7 to 1e12 and none, the Sparse solver, noopiter, .nodeset of the floating interpolator nodes, .nodeset of all nodes from the line's own operating point, the transient operating point, and a power-up transient with `uic` (it runs, but vref has not started after 12 ns).
+- Tried without success: gmin from 1e-12 to 1e-9, rshunt from 1e7 to 1e12 and none, the Sparse solver, noopiter, .nodeset of the floating interpolator nodes, .nodeset of all nodes from the line's own operating point, the transient operating point, and a power-up transient with `uic` (it runs, and vref starts by itself only after about 60 ns).
 - The loop's operating point converges only with all four of dstage, samp, tapsel and obuf as in the first loop; each new cell alone breaks it.
 - In the PFD, a reset asserted while disarmed now defines both master halves at the operating point, where they sat at their metastable point before. That fixed the PFD's own part but not the whole loop.
+- The NaN and the resistor warning also appear in decks that converge, so they are not the cause. With the line stages' offset loops opened (diagnosis only), the loop's operating point converges at typ and slow; closing S2's loop alone brings the failure back, while the line with the interpolator and buffer converges with every loop closed. Another block of the loop takes part, and fast fails even with the loops open.
 - Not fixed. The design that CI runs keeps the first loop's cells, with its tap select changed to decode the Gray selects.
 
 ## Gray decode in the first loop's tap select
