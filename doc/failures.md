@@ -92,16 +92,16 @@ This ngspice build prints only wall-clock analysis and elapsed times, even with 
 
 The offset loops, the buffered samplers, the DC-coupled Gray tap select with the interpolator's wire loads, the degenerated obuf with its duty loop, and the new PFD and pump were each designed and run on their own benches. Merged, the whole loop finds no DC operating point at typ, slow or fast, and the chain decks of the interpolator and buffer benches fail the same way at slow (and at fast for some codes). Dynamic and true gmin stepping, source stepping and the transient operating point all fail. The first log line is an npn13G2 self-heating node receiving NaN ("The temperature limiting function received NaN"), after which every node is NaN and the first singular node named is the inner node of an rppd degeneration resistor in an interpolator half that is switched off (xpi.xre4ln), or vref's npn xqr0 in the chain decks.
 
-- Tried without success: gmin from 1e-12 to 1e-9, rshunt from 1e7 to 1e12 and none, the Sparse solver, noopiter, .nodeset of the floating interpolator nodes, .nodeset of all nodes from the line's own operating point, the transient operating point, and a power-up transient with `uic` (it runs, and vref starts by itself only after about 60 ns).
+- Tried without success: gmin from 1e-12 to 1e-9, rshunt from 1e7 to 1e12 and none, the Sparse solver, noopiter, pivrel, itl1, gminfactor, .nodeset of the floating interpolator nodes, .nodeset of all nodes from the line's own operating point, and the transient operating point with and without a supply ramp (it fails at its first point).
 - The loop's operating point converges only with all four of dstage, samp, tapsel and obuf as in the first loop; each new cell alone breaks it.
 - In the PFD, a reset asserted while disarmed now defines both master halves at the operating point, where they sat at their metastable point before. That fixed the PFD's own part but not the whole loop.
 - The NaN and the resistor warning also appear in decks that converge, so they are not the cause. With the line stages' offset loops opened (diagnosis only), the loop's operating point converges at typ and slow; closing S2's loop alone brings the failure back, while the line with the interpolator and buffer converges with every loop closed. Another block of the loop takes part, and fast fails even with the loops open.
-- Solver settings that change nothing: pivrel, itl1, gminfactor and a supply ramp in ngspice's transient operating point, which fails at its first point. Holding the offset loops' filter nodes by .ic lets slow through and not typ; vref and rbias replaced by sources let fast through and not typ or slow; without npn13G2 self-heating (diagnosis only) fast converges and typ and slow do not.
+- Holding the offset loops' filter nodes by .ic lets slow through and not typ; vref and rbias replaced by sources let fast through and not typ or slow; without npn13G2 self-heating (diagnosis only) fast converges and typ and slow do not.
 - With the clock still, every CML latch and divider sits at its metastable point, and the receiver's coupling keeps the line balanced whatever the source does. A power-up transient from zero (uic, supplies ramped over 2 ns) runs at every corner. Newton started from its end state converges at once at fast, and at typ only for the line deck and only when the power-up had the same band; the whole loop at typ still fails from its own settled power-up state.
 - Taken out one at a time from the whole loop at typ (diagnosis only, vctrl or UP and DN from sources), the PFD and the pump each keep Newton from converging from the loop's own power-up state. With both out it converges in 12 iterations, while both CML dividers still sit exactly balanced. In that state every PFD latch is held in reset, and the pump is disabled with its switch tails taken by its enable devices. Those devices (XQ11 and XQ17) have base and collector both at vdda and carry a whole tail. In a deck of vref, rbias and the pump with enable low, Newton converges at typ and fast only with their self-heating off (diagnosis only) or with enb 0.1 V below vdda; at four times their area typ converges and fast does not.
 - vref started late and rang (vbg 1.44 V near 100 ns, 2% low at 250 ns). A start-up sensed on vbg with a preset mirror settles it to 0.5% in 21 to 54 ns on the vref bench, at the cost of a five times larger response to supply steps, and with it the line deck's operating point fails at typ from zero.
 - With the clock held during a power-up, the converter's tail device stopped the run (its pair and follower emitters had no DC path while vbn was low). Bleeds of a few uA fix that.
-- Not fixed. The design that CI runs keeps the first loop's cells, with its tap select changed to decode the Gray selects. The merged design with power-up starts in every transistor bench has not yet run through a whole CI.
+- Not fixed. The design that CI runs keeps the first loop's cells and vref, with its tap select changed to decode the Gray selects. The faster vref start-up and the converter's bleeds above are not in it. The merged design with power-up starts in every transistor bench has not yet run through a whole CI.
 
 ## Gray decode in the first loop's tap select
 
