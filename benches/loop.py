@@ -6,12 +6,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rawpi import bench, lineset, measure, spice  # noqa: E402
+from rawpi import lineset, measure, spice  # noqa: E402
+from rawpi.top import edge_time, smooth_step, clock_lines, top_deck  # noqa: E402
 
 RELEASE_OFFSET = -30e-12     # s of half-period delay, line short
-CLOCK_SWING = 0.4           # V peak to peak per side at the source, before 50 ohm
-CLOCK_COMMON = 1.0
-SMOOTH_EDGE = 30e-12
 ENABLE_TIME = 20e-9          # the line delay drifts while its varactor bias settles after the clock starts
 RUN_TIME = 84e-9
 HOLD_TIME = 30e-9            # the phase error must hold still this long at the end
@@ -21,12 +19,6 @@ RIPPLE_HZ = 10e6
 # The kit's npn13G2 thermal node can turn NaN at an unlucky time step and stop a
 # run. Such a run is repeated with a slightly smaller maximum step.
 STEP_SCALES = ((1.0, ""), (0.93, ""), (0.87, ""))
-
-
-def cell_bits(code, mode=0):
-    """Selects and cell bits of one code from the fill decoder's table."""
-    sel_a, sel_b, cells = bench.fill_table()[(mode, code)]
-    return sel_a, sel_b, list(cells)
 
 
 # RELEASE POINT
@@ -64,97 +56,6 @@ def release_point(setter):
 
 # DECKS
 
-def edge_time(periods, period):
-    """A control edge placed between clock edges.
-
-    An edge that falls within femtoseconds of a clock breakpoint drives the
-    time step to 1e-23 s, where the kit's npn13G2 thermal node turns NaN and
-    the run stops, so every control edge sits a third of a period off the grid.
-    """
-    return (periods + 0.37) * period
-
-
-def smooth_step(start, level, rise=SMOOTH_EDGE):
-    """A B-source expression stepping from 0 to level around start.
-
-    Sources in these runs carry no breakpoints, because a breakpoint that cuts
-    the time step near 1e-23 s turns the kit's npn13G2 thermal node to NaN.
-    """
-    return f"v = {level} * 0.5 * (1 + tanh((time - {start:.5e}) / {rise:.3e}))"
-
-
-def clock_lines(fin):
-    """Forwarded clock through 50 ohm: a sine with a third harmonic for steeper edges.
-
-    It starts at a peak, where its slope is zero, so the run can start from rest.
-    """
-    amplitude = CLOCK_SWING / 2 / (1 - 1 / 9)
-    wave = (f"{amplitude:.4f} * (cos(2 * pi * {fin:.6e} * time) "
-            f"- cos(6 * pi * {fin:.6e} * time) / 9)")
-    return "\n".join([
-        f"bclkp srcp 0 v = {CLOCK_COMMON} + {wave}",
-        f"bclkn srcn 0 v = {CLOCK_COMMON} - {wave}",
-        "rsrcp srcp clkp 50",
-        "rsrcn srcn clkn 50",
-    ])
-
-
-def top_deck(env, band, control, sources, initial="", code=0):
-    fin = env["fin"]
-    sel_a, sel_b, cells = cell_bits(code)
-    logic = {
-        "band0": band & 1, "band1": (band >> 1) & 1, "band2": (band >> 2) & 1,
-        "sela0": sel_a & 1, "sela1": (sel_a >> 1) & 1, "selb0": sel_b & 1, "selb1": (sel_b >> 1) & 1,
-    }
-    logic.update({f"cell{i}": bit for i, bit in enumerate(cells)})
-    static = "\n".join(f"vl_{name} {name} 0 {{vddl * {value}}}" for name, value in logic.items())
-    cells_ports = " ".join(f"cell{i}" for i in range(16))
-
-    return f"""* rawpi transistor loop at {fin:.6g} Hz, band {band}
-.include {env['header']}
-.include {env['netlist']}
-.include {ROOT / 'spice' / 'line.spice'}
-.include {ROOT / 'spice' / 'loop.spice'}
-.include {ROOT / 'spice' / 'rawpi.spice'}
-
-* SUPPLIES AND CONTROLS
-{sources}
-
-* FORWARDED CLOCK
-{clock_lines(fin)}
-
-* LOGIC OUTPUTS
-* The control logic is not built yet, so its outputs are held by the testbench.
-{static}
-
-xtop clkp clkn iref rst_n cp_en preset band0 band1 band2 sela0 sela1 selb0 selb1
-+ {cells_ports}
-+ sclkp sclkn clk_logic samp1 samp2 samp3 samp4 vmon_hi vmon_lo vctrl vdda vddl 0 rawpi
-
-* SAMPLERS' LOAD
-* 300 um wire as a pi of 25 fF, 30 ohm, 25 fF per side, then 120 fF of sampler input
-cwnp sclkp 0 25f
-rwp sclkp loadp 30
-cwfp loadp 0 25f
-clp loadp 0 120f
-cwnn sclkn 0 25f
-rwn sclkn loadn 30
-cwfn loadn 0 25f
-cln loadn 0 120f
-
-{initial}
-* The shunt keeps the operating point search from running the HBT thermal nodes to NaN.
-.option method=trap xmu=0.4 klu rshunt=1e8
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{control}
-.endc
-.end
-"""
-
-
 def release_deck(env, band, vstart):
     """The loop released from its operating point with vctrl at the release point."""
     period = 1.0 / env["fin"]
@@ -180,7 +81,7 @@ def release_deck(env, band, vstart):
         "let iddl = i(vlogic)",
         "wrdata loop.dat ref fb sclk clk vctrl clk_logic idda iddl",
     ])
-    return top_deck(env, band, control, sources, initial=f".ic v(vctrl)={vstart:.6f}")
+    return top_deck(env, band, control, sources, clock_lines(env["fin"]), initial=f".ic v(vctrl)={vstart:.6f}")
 
 
 # MEASUREMENT

@@ -37,6 +37,12 @@ def line_run(folder, corner="typ", figures=LINE_FIGURES, rows=None):
     return folder
 
 
+def samp_run(folder, corner="typ", figures="offset_ps = -5.40\noffset_rise_ps = -3.10\noffset_fall_ps = -5.40\n"):
+    header(folder, corner)
+    (folder / "command.log").write_text(figures)
+    return folder
+
+
 def model_run(folder, corner="typ"):
     header(folder, f"{corner} fin=3000000000.0")
     (folder / "command.log").write_text(MODEL_FIGURES)
@@ -44,7 +50,7 @@ def model_run(folder, corner="typ"):
 
 
 def test_table_holds_the_line_figures_and_fits(tmp_path):
-    table = tables.make_table(line_run(tmp_path / "typ"))
+    table = tables.make_table(line_run(tmp_path / "typ"), samp_run(tmp_path / "samp"))
     assert table["generated"].startswith("by tools/band_tables.py")
     assert list(table)[0] == "generated"
     line = table["line"]
@@ -56,10 +62,11 @@ def test_table_holds_the_line_figures_and_fits(tmp_path):
     assert -np.polyval(np.polyder(band["fit"]), 1.55) == pytest.approx(80e-12, rel=1e-6)
     assert band["span"] == pytest.approx([1.1, 2.0])
     assert "first transistor loop" in table["sources"][1]
+    assert table["samplers"]["decision"] == pytest.approx(-5.4e-12)
 
 
 def test_model_run_gives_the_loop_figures(tmp_path):
-    table = tables.make_table(line_run(tmp_path / "line"), model_run(tmp_path / "model"))
+    table = tables.make_table(line_run(tmp_path / "line"), samp_run(tmp_path / "samp"), model_run(tmp_path / "model"))
     loop = table["loop"]
     assert loop["capacitance"] == pytest.approx(1.6e-12)
     assert loop["slow_capacitance"] == pytest.approx(0.1e-12)
@@ -73,56 +80,57 @@ def test_model_run_gives_the_loop_figures(tmp_path):
 
 def test_model_run_at_another_corner_fails(tmp_path):
     with pytest.raises(ParameterError):
-        tables.make_table(line_run(tmp_path / "line"), model_run(tmp_path / "model", corner="slow"))
+        tables.make_table(line_run(tmp_path / "line"), samp_run(tmp_path / "samp"), model_run(tmp_path / "model", corner="slow"))
 
 
 def test_missing_figure_fails(tmp_path):
     with pytest.raises(ParameterError):
-        tables.make_table(line_run(tmp_path / "typ", figures="window_hi_v = 1.9\nck_skew_ps = 4\n"))
+        tables.make_table(line_run(tmp_path / "typ", figures="window_hi_v = 1.9\nck_skew_ps = 4\n"), samp_run(tmp_path / "samp"))
 
 
 def test_garbled_figure_fails(tmp_path):
     with pytest.raises(ParameterError):
-        tables.make_table(line_run(tmp_path / "typ", figures=LINE_FIGURES.replace("1.2036", "nan")))
+        tables.make_table(line_run(tmp_path / "typ", figures=LINE_FIGURES.replace("1.2036", "nan")), samp_run(tmp_path / "samp"))
 
 
 def test_missing_band_fails(tmp_path):
     rows = [f"{band},3e9,{v:.3f},{200e-12 - 80e-12 * v:.4e}" for band in range(7) for v in np.linspace(1.1, 2, 8)]
     with pytest.raises(ParameterError):
-        tables.make_table(line_run(tmp_path / "typ", rows=rows))
+        tables.make_table(line_run(tmp_path / "typ", rows=rows), samp_run(tmp_path / "samp"))
 
 
 def test_unreadable_row_fails(tmp_path):
     rows = [f"{band},3e9,{v:.3f},{300e-12 - 80e-12 * v:.4e}" for band in range(8) for v in np.linspace(1.1, 2, 8)]
     rows[5] = "0,3e9,one,2e-10"
     with pytest.raises(ParameterError):
-        tables.make_table(line_run(tmp_path / "typ", rows=rows))
+        tables.make_table(line_run(tmp_path / "typ", rows=rows), samp_run(tmp_path / "samp"))
 
 
 def test_rising_band_fails(tmp_path):
     rows = [f"{band},3e9,{v:.3f},{100e-12 + 80e-12 * v:.4e}" for band in range(8) for v in np.linspace(1.1, 2, 8)]
     with pytest.raises(ParameterError):
-        tables.make_table(line_run(tmp_path / "typ", rows=rows))
+        tables.make_table(line_run(tmp_path / "typ", rows=rows), samp_run(tmp_path / "samp"))
 
 
 def test_header_without_a_corner_fails(tmp_path):
     folder = line_run(tmp_path / "typ")
     (folder / "header.spice").write_text("* \n.temp 27\n.param vdd=2.5\n")
     with pytest.raises(ParameterError):
-        tables.make_table(folder)
+        tables.make_table(folder, samp_run(tmp_path / "samp"))
 
 
 def test_missing_header_fails(tmp_path):
     folder = line_run(tmp_path / "typ")
     (folder / "header.spice").unlink()
     with pytest.raises(ParameterError):
-        tables.make_table(folder)
+        tables.make_table(folder, samp_run(tmp_path / "samp"))
 
 
 def test_generator_writes_a_table_the_plant_reads(tmp_path):
     folder = line_run(tmp_path / "run")
     out = tmp_path / "tables"
-    result = subprocess.run([sys.executable, str(ROOT / "tools" / "band_tables.py"), str(folder), "--out", str(out)],
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "band_tables.py"), str(folder),
+                             "--samp", str(samp_run(tmp_path / "samp")), "--out", str(out)],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     table = plant.load_table("typ", out)
@@ -133,6 +141,31 @@ def test_generator_writes_a_table_the_plant_reads(tmp_path):
 def test_generator_fails_on_a_bad_run(tmp_path):
     folder = line_run(tmp_path / "run", figures="nothing here\n")
     result = subprocess.run([sys.executable, str(ROOT / "tools" / "band_tables.py"), str(folder),
+                             "--samp", str(samp_run(tmp_path / "samp")), "--out", str(tmp_path / "tables")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert not (tmp_path / "tables" / "typ.json").exists()
+
+
+def test_samp_run_at_another_corner_fails(tmp_path):
+    with pytest.raises(ParameterError):
+        tables.make_table(line_run(tmp_path / "line"), samp_run(tmp_path / "samp", corner="slow"))
+
+
+def test_samp_run_without_its_figure_fails(tmp_path):
+    with pytest.raises(ParameterError):
+        tables.make_table(line_run(tmp_path / "line"), samp_run(tmp_path / "samp", figures="offset_rise_ps = -3.1\n"))
+    with pytest.raises(ParameterError):
+        tables.make_table(line_run(tmp_path / "line"), samp_run(tmp_path / "samp", figures="offset_ps = -\n"))
+
+
+def test_generator_needs_a_samp_run_at_each_corner(tmp_path):
+    folder = line_run(tmp_path / "run")
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "band_tables.py"), str(folder),
+                             "--samp", str(samp_run(tmp_path / "samp", corner="slow")),
                              "--out", str(tmp_path / "tables")], capture_output=True, text=True)
     assert result.returncode != 0
     assert not (tmp_path / "tables" / "typ.json").exists()
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "band_tables.py"), str(folder),
+                             "--out", str(tmp_path / "tables")], capture_output=True, text=True)
+    assert result.returncode != 0

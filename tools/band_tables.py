@@ -21,10 +21,10 @@ def by_corner(folders, kind):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Write the model's band tables from line bench runs.")
+    parser = argparse.ArgumentParser(description="Write the model's band tables from line, samp and model bench runs.")
     parser.add_argument("line", nargs="+", help="line bench run folders (spec/line/CORNER)")
     parser.add_argument("--model", nargs="*", help="model bench run folders at 3 GHz for the loop figures")
-    parser.add_argument("--samp", nargs="*", help="samp bench run folders for the decision point")
+    parser.add_argument("--samp", nargs="+", required=True, help="samp bench run folders for the decision point, one a corner")
     parser.add_argument("--out", default=str(plant.TABLES), help="folder for CORNER.json")
     arguments = parser.parse_args()
 
@@ -34,7 +34,9 @@ def main():
     output = Path(arguments.out)
     output.mkdir(parents=True, exist_ok=True)
     for corner, folder in lines.items():
-        table = tables.make_table(folder, models.get(corner), samps.get(corner))
+        if corner not in samps:
+            raise ParameterError(f"no samp bench run at {corner}")
+        table = tables.make_table(folder, samps[corner], models.get(corner))
         path = output / f"{corner}.json"
         path.write_text(json.dumps(table, indent=1) + "\n")
         plant.read_table(path)

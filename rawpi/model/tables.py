@@ -147,7 +147,18 @@ def model_loop(folder):
     return loop
 
 
-def make_table(line_folder, model_folder=None, samp_folder=None):
+def samp_decision(folder, corner):
+    """The samplers' decision point against CK's rising crossing, from a samp bench run's log."""
+    folder = Path(folder)
+    if corner_settings(folder)[0] != corner:
+        raise ParameterError(f"samp run {folder} is not at {corner}")
+    log = folder / "command.log"
+    if not log.is_file():
+        raise ParameterError(f"no command.log in {folder}")
+    return figures(log.read_text(errors="replace"), ["offset_ps"], str(log))["offset_ps"] * 1e-12
+
+
+def make_table(line_folder, samp_folder, model_folder=None):
     """The band table of one corner as a dict ready for JSON."""
     line_folder = Path(line_folder)
     corner, temperature, vdd = corner_settings(line_folder)
@@ -169,15 +180,8 @@ def make_table(line_folder, model_folder=None, samp_folder=None):
     else:
         loop = dict(FIRST_LOOP)
         sources.append("loop figures of the first transistor loop at typical (architecture, Loop section)")
-    if samp_folder is not None:
-        if corner_settings(samp_folder)[0] != corner:
-            raise ParameterError(f"samp run {samp_folder} is not at {corner}")
-        decision = figures((Path(samp_folder) / "run.log").read_text(errors="replace"),
-                           ["offset_ps"], str(samp_folder))["offset_ps"] * 1e-12
-        sources.append(f"samp bench run {samp_folder}")
-    else:
-        decision = 0.0
-        sources.append("sampler decision point taken at CK's edge")
+    decision = samp_decision(samp_folder, corner)
+    sources.append(f"samp bench run {samp_folder}")
 
     return {
         "generated": "by tools/band_tables.py from bench runs; do not edit, run it again",
