@@ -164,10 +164,11 @@ class PlantCase:
 # COLD START
 
 async def cold_start(dut, corner, fin, name):
-    """From reset: the search keeps the band that the probes must give, one attempt locks,
-    and lock holds inside the window."""
-    case = PlantCase(dut, name, corner, fin)
-    probe = preset_probe(case.table, fin)
+    """From reset at the table's own temperature: the search keeps the band that the probes
+    must give, one attempt locks, and lock holds inside the window."""
+    temperature = model().load_table(corner).temperature
+    case = PlantCase(dut, name, corner, fin, temperature=temperature)
+    probe = preset_probe(case.table, fin, temperature)
     expected = probe_band(probe)
     by_delay = delay_band(probe, fin)
     case.checks.figures.update({"preset_delays_ps": delays_ps(probe), "probe_band": expected})
@@ -232,7 +233,7 @@ async def aliased_probe_slow(dut):
     periods long at the preset and t4 reads low. Above 3 GHz with today's slow table, because
     in 2 to 3 GHz no band that the search probes passes one period."""
     table = model().load_table("slow")
-    fin = 1.15 / preset_probe(table, 3.0e9)[4][0]
+    fin = 1.15 / preset_probe(table, 3.0e9, table.temperature)[4][0]
     case, probe, expected = await cold_start(dut, "slow", fin, name="aliased_probe_slow")
     aliased = t4_alone_band(probe)
     case.checks.figures.update({"fin_ghz": fin / 1e9, "t4_alone_band": aliased})
@@ -247,8 +248,8 @@ async def band_edges(dut, corner):
     """Design review R3: half a period placed from 2 ps above to 7.5 ps below each band's delay
     at the preset, at every band edge inside 2 to 3 GHz. Each start must lock in one attempt
     and settle inside the window, by a band step where the edge needs one."""
-    case = PlantCase(dut, f"band_edges_{corner}", corner, 2.5e9)
-    probe = preset_probe(case.table, 3.0e9)
+    case = PlantCase(dut, f"band_edges_{corner}", corner, 2.5e9, temperature=27.0)
+    probe = preset_probe(case.table, 3.0e9, 27.0)
     points = []
     for band in range(1, BANDS):
         for excess in (-2e-12, 0.0, 2e-12, 4e-12, 6e-12, 7e-12, 7.5e-12):
