@@ -1,43 +1,34 @@
 Rawpi sampler decision offset and clock-to-q
 
-.param fin=3e9
-.param tper={1/fin}
-* the data period is longer than the clock period by beat, so the data edge
-* walks later through the clock edge by one beat per cycle
-.param beat=1p
-.param first=-38p
-.param settle=6
-.param cycles=45
-.param tclk=100p
-.param tdat={tclk + first - settle*beat}
-.param tstop={tclk + (settle + cycles + 1)*tper}
-.csparam tstop={tstop}
-.csparam tstep={tper/50}
-
 * SUPPLIES AND BIAS
 vdd vdda 0 {vdd}
 vddl vddl 0 {vddl}
 vdut vdut 0 {vdd}
 vdutl vdutl 0 {vddl}
-iref vdda iref dc 100u
+* BENCH MODEL: 100 uA reference, 101 V through 1 Mohm. An ideal current source
+* into vref's diode stops the operating point.
+virefsrc irefsrc 0 101
+riref irefsrc iref 1meg
 xvref iref vbg v2p0 v1p9 v1p85 v1p25 v1p1 vdda 0 vref
 xrbias vbg vbn vdda 0 rbias
 * estimate: vbn wire across the macro
 cwvbn vbn 0 1p
 
 * LINE STAGES
-* Band 0 at the 1.9 V preset, as during the band search probe. The sine
-* sources start at their mean, so every pair starts balanced and no
-* self-heating offset decays through the sweep.
+* Band 0 at the 1.9 V preset, as during the band search probe. Clock and data
+* are sines that start at their mean together, so every pair starts balanced
+* and no self-heating offset decays through the sweep. The data phase then
+* moves smoothly to lead, and from there the data walks later through the
+* clock edge by beat each period.
 vctrl vctrl 0 1.9
 vband band 0 0
-vckp cksp 0 sin({vdd - 0.15} 0.3 {fin} {tclk})
-vckn cksn 0 sin({vdd - 0.15} -0.3 {fin} {tclk})
+bckp cksp 0 v = {vdd - 0.15} + 0.3 * sin(2 * pi * {fin} * time)
+bckn cksn 0 v = {vdd - 0.15} - 0.3 * sin(2 * pi * {fin} * time)
 rckp cksp ckinp 50
 rckn cksn ckinn 50
 xck ckinp ckinn ckp ckn vctrl band band band 0 vbn vdda 0 dstage
-vdp dsp 0 sin({vdd - 0.15} 0.3 {1/(tper + beat)} {tdat})
-vdn dsn 0 sin({vdd - 0.15} -0.3 {1/(tper + beat)} {tdat})
+bdp dsp 0 v = {vdd - 0.15} + 0.3 * sin(2 * pi * {fin} * (time - {lead} * tanh(time / {ramp}) * tanh(time / {ramp}) - {beat * fin} * time))
+bdn dsn 0 v = {vdd - 0.15} - 0.3 * sin(2 * pi * {fin} * (time - {lead} * tanh(time / {ramp}) * tanh(time / {ramp}) - {beat * fin} * time))
 rdp dsp dinp 50
 rdn dsn dinn 50
 xdat dinp dinn dp dn vctrl band band band 0 vbn vdda 0 dstage
@@ -63,22 +54,3 @@ cwdp dp 0 10f
 cwdn dn 0 10f
 cwckp ckp 0 30f
 cwckn ckn 0 30f
-
-.option method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 0.5p $&tstop 0 $&tstep
-let ck = v(ckp) - v(ckn)
-let data = v(dp) - v(dn)
-let slave1 = v(xdut1.sp) - v(xdut1.sn)
-let slave2 = v(xdut2.sp) - v(xdut2.sn)
-let q1 = v(q1)
-let q2 = v(q2)
-let idut = i(vdut)
-let idutl = i(vdutl)
-wrdata samp.dat ck data slave1 slave2 q1 q2 idut idutl
-rusage
-.endc
-.end

@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -8,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rawpi import measure  # noqa: E402
 
-SETTLE = 2e-9            # bias and line stages settled, sweep under way
+WAVES = ["ck", "data", "slave1", "slave2", "q1", "q2", "idut", "idutl"]
 READ_AT = 0.45           # slave read this far into the period after the clock edge
 LOGIC_MARGIN = 0.1       # q must sit within this share of vddl of a rail
 
@@ -69,20 +68,15 @@ def clock_to_q(t, q, edge_time, vddl, rising):
     return crossings[0] - edge_time
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vddl = float(os.environ["SIGNOFF_VDDL"])
-
-    wave = measure.read_wrdata(folder / "samp.dat",
-                               ["ck", "data", "slave1", "slave2", "q1", "q2", "idut", "idutl"])
+def figures(wave, vdd, vddl, start):
+    """Decision offsets, clock-to-q and power of xdut1 from the waveforms after start."""
     t = wave["time"]
 
     # DECISIONS
     # xdut1 sees the data rise through the clock edge and xdut2 sees it fall.
     offsets, delays = [], []
     for slave, q, rising in (("slave1", "q1", False), ("slave2", "q2", True)):
-        rises, skews, decisions = sweep(t, wave["ck"], wave["data"], wave[slave], SETTLE)
+        rises, skews, decisions = sweep(t, wave["ck"], wave["data"], wave[slave], start)
         if decisions[0] == rising:
             raise ValueError(f"{slave} starts at the wrong decision")
         offset, first = decision_flip(skews, decisions)
@@ -90,22 +84,14 @@ def main():
         delays.append(clock_to_q(t, wave[q], rises[first], vddl, rising))
 
     # POWER
-    window = (t >= SETTLE)
+    window = t >= start
     power = measure.average_power_mw(t, [(wave["idut"], vdd), (wave["idutl"], vddl)],
                                      t[window][0], t[-1])
 
-    cpu = measure.cpu_seconds((folder / "run.log").read_text(errors="replace"), elapsed_ok=True)
-
-    print(f"offset_ps = {measure.worst(offsets, 0.0) * 1e12:.2f}")
-    print(f"offset_rise_ps = {offsets[0] * 1e12:.2f}")
-    print(f"offset_fall_ps = {offsets[1] * 1e12:.2f}")
-    print(f"clk_to_q_ns = {max(delays) * 1e9:.3f}")
-    print(f"power_mw = {power:.3f}")
-    print(f"cpu_s = {cpu:.1f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (KeyError, OSError, ValueError) as error:
-        sys.exit(f"samp_post: {error}")
+    return {
+        "offset_ps": measure.worst(offsets, 0.0) * 1e12,
+        "offset_rise_ps": offsets[0] * 1e12,
+        "offset_fall_ps": offsets[1] * 1e12,
+        "clk_to_q_ns": max(delays) * 1e9,
+        "power_mw": power,
+    }

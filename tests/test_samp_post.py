@@ -77,3 +77,49 @@ def test_clock_to_q_known_delay_and_bad_levels():
         samp_post.clock_to_q(t, q, 1.0 * NS, 1.2, False)
     with pytest.raises(ValueError):
         samp_post.clock_to_q(t, np.full_like(t, 0.6), 1.0 * NS, 1.2, True)
+
+
+def bench_waves(offset_rise, offset_fall, delay=0.3 * NS, vddl=1.2, period=1 * NS):
+    """Waveforms as the samp bench writes them: xdut1 samples the data and xdut2
+    its inverse, each offset after the clock rise, with q following the slave."""
+    t, clock, data, slave1 = beat_sweep(offset_rise, period=period)
+    _, _, _, slave2 = beat_sweep(offset_fall, period=period)
+    slave2 = -slave2
+
+    def follow(slave):
+        # samples on a clock edge belong to neither window, so q holds the last decision there
+        held = slave[np.maximum.accumulate(np.where(slave != 0, np.arange(len(slave)), 0))]
+        return np.where(np.interp(t - delay, t, held) > 0, vddl, 0.0)
+
+    return {
+        "time": t, "ck": clock, "data": data,
+        "slave1": slave1, "slave2": slave2, "q1": follow(slave1), "q2": follow(slave2),
+        "idut": np.full_like(t, -1e-3), "idutl": np.full_like(t, -0.5e-3),
+    }
+
+
+def test_figures_of_a_known_sampler():
+    wave = bench_waves(-7 * PS, -3 * PS)
+    figures = samp_post.figures(wave, 2.5, 1.2, 0.5 * NS)
+    assert figures["offset_rise_ps"] == pytest.approx(-7, abs=0.6)
+    assert figures["offset_fall_ps"] == pytest.approx(-3, abs=0.6)
+    assert figures["offset_ps"] == figures["offset_rise_ps"]
+    assert figures["clk_to_q_ns"] == pytest.approx(0.3, abs=0.01)
+    assert figures["power_mw"] == pytest.approx(3.1, rel=1e-6)
+
+
+def test_figures_worst_offset_keeps_its_sign():
+    figures = samp_post.figures(bench_waves(-2 * PS, 6 * PS), 2.5, 1.2, 0.5 * NS)
+    assert figures["offset_ps"] == pytest.approx(6, abs=0.6)
+
+
+def test_figures_reject_swapped_samplers_and_garbled_waves():
+    wave = bench_waves(-7 * PS, -3 * PS)
+    swapped = dict(wave, slave1=wave["slave2"], slave2=wave["slave1"])
+    with pytest.raises(ValueError):
+        samp_post.figures(swapped, 2.5, 1.2, 0.5 * NS)
+    garbled = dict(wave, data=np.where(np.arange(len(wave["time"])) == 5000, np.nan, wave["data"]))
+    with pytest.raises(ValueError):
+        samp_post.figures(garbled, 2.5, 1.2, 0.5 * NS)
+    with pytest.raises(ValueError):
+        samp_post.figures(dict(wave, q1=np.full_like(wave["time"], 0.6)), 2.5, 1.2, 0.5 * NS)

@@ -29,17 +29,17 @@ C {devices/lab_pin.sym} 620 -30 0 1 {name=l108 lab=ckpl}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l109 lab=vbn}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l110 lab=fpe}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l111 lab=vss}
-T {0.1 unit tail, four bases of load} 640 -80 0 0 0.2 0.2 {}
+T {0.27 mA tail keeps the followers quick into the switch bases} 640 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 900 0 0 0 {name=QFNT model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l112 lab=ckln}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l113 lab=vbn}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l114 lab=fne}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l115 lab=vss}
-C {sg13g2_pr/rsil.sym} 1200 0 0 0 {name=RFP w=0.5e-6 l=227e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1200 0 0 0 {name=RFP w=1e-6 l=64e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 -30 0 1 {name=l116 lab=fpe}
 C {devices/lab_pin.sym} 1200 30 0 1 {name=l117 lab=vss}
-T {sets 50 uA with the smaller Vbe} 1240 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1500 0 0 0 {name=RFN w=0.5e-6 l=227e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {sets 0.27 mA with the smaller Vbe} 1240 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1500 0 0 0 {name=RFN w=1e-6 l=64e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1500 -30 0 1 {name=l118 lab=fne}
 C {devices/lab_pin.sym} 1500 30 0 1 {name=l119 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 0 260 0 0 {name=QM1 model=npn13G2 spiceprefix=X Nx=1}
@@ -63,11 +63,12 @@ C {devices/lab_pin.sym} 920 230 0 1 {name=l132 lab=mp}
 C {devices/lab_pin.sym} 880 260 0 0 {name=l133 lab=mn}
 C {devices/lab_pin.sym} 920 290 0 1 {name=l134 lab=ml}
 C {devices/lab_pin.sym} 920 260 0 1 {name=l135 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1200 260 0 0 {name=QM5 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1200 260 0 0 {name=QM5 model=npn13G2 spiceprefix=X Nx=2}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=l136 lab=md}
 C {devices/lab_pin.sym} 1180 260 0 0 {name=l137 lab=ckln}
 C {devices/lab_pin.sym} 1220 290 0 1 {name=l138 lab=mt}
 C {devices/lab_pin.sym} 1220 260 0 1 {name=l139 lab=vss}
+T {Two units with the 0.28 mA tail move the decision to C0's edge. With one unit and 125 uA it came 10 to 14 ps before CK's crossing.} 1240 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1500 260 0 0 {name=QM6 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1520 230 0 1 {name=l140 lab=ml}
 C {devices/lab_pin.sym} 1480 260 0 0 {name=l141 lab=ckpl}
@@ -79,16 +80,16 @@ C {devices/lab_pin.sym} 20 490 0 1 {name=l144 lab=mt}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l145 lab=vbn}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l146 lab=mte}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l147 lab=vss}
-T {quarter unit tail} 40 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 300 520 0 0 {name=RMT w=0.5e-6 l=72e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {0.28 mA tail} 40 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 300 520 0 0 {name=RMT w=1.2e-6 l=73e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 490 0 1 {name=l148 lab=mte}
 C {devices/lab_pin.sym} 300 550 0 1 {name=l149 lab=vss}
-T {scaled rsil, 125 uA} 340 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 600 520 0 0 {name=RMP w=0.5e-6 l=136e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {scaled rsil, 0.28 mA} 340 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 600 520 0 0 {name=RMP w=0.5e-6 l=82e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 490 0 1 {name=l150 lab=vdda}
 C {devices/lab_pin.sym} 600 550 0 1 {name=l151 lab=mp}
-T {300 mV at 125 uA} 640 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 900 520 0 0 {name=RMN w=0.5e-6 l=136e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {1.15 kohm, 320 mV at 0.28 mA} 640 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 900 520 0 0 {name=RMN w=0.5e-6 l=82e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 490 0 1 {name=l152 lab=vdda}
 C {devices/lab_pin.sym} 900 550 0 1 {name=l153 lab=mn}
 C {sg13g2_pr/npn13G2.sym} 1200 520 0 0 {name=QS1 model=npn13G2 spiceprefix=X Nx=1}

@@ -172,8 +172,10 @@ def make_table(line_folder, model_folder=None, samp_folder=None):
     if samp_folder is not None:
         if corner_settings(samp_folder)[0] != corner:
             raise ParameterError(f"samp run {samp_folder} is not at {corner}")
-        decision = figures((Path(samp_folder) / "run.log").read_text(errors="replace"),
-                           ["offset_ps"], str(samp_folder))["offset_ps"] * 1e-12
+        log = Path(samp_folder) / "command.log"
+        if not log.is_file():
+            raise ParameterError(f"no command.log in {samp_folder}")
+        decision = figures(log.read_text(errors="replace"), ["offset_ps"], str(log))["offset_ps"] * 1e-12
         sources.append(f"samp bench run {samp_folder}")
     else:
         decision = 0.0
