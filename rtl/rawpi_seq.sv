@@ -187,9 +187,9 @@ module rawpi_seq (
 
         // BAND TRACKING
         // up asks for a shorter band and down for a longer one. The lock wait tracks
-        // too, because the samplers decide within a few ps of C0's edge, either side,
-        // so a probe can read short for a band whose delay at the preset is slightly
-        // above half a period, and the loop would then need vctrl above the preset.
+        // too, because a tap edge inside the samplers' metastable window can read
+        // short for a band whose delay at the preset is slightly above half a period,
+        // and the loop would then need vctrl above the preset.
         if (track) begin
             if (up_seen) begin
                 if (band != 3'd0)

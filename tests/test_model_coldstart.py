@@ -29,6 +29,12 @@ def test_cold_start_adds_reset_search_and_lock_count():
     assert parts["total"] == pytest.approx(71 * LOGIC)
 
 
+def test_band_zero_costs_a_fourth_search_step():
+    parts = coldstart.cold_start(parameters(band=0), FIN, straight(), preset=1.9)
+    assert parts["search"] == pytest.approx(48 * LOGIC)
+    assert parts["total"] == pytest.approx(83 * LOGIC)
+
+
 def test_cold_start_at_two_gigahertz_takes_longer_cycles():
     curve = coldstart.curve_of([-90e-12, 0.25e-9 + 90e-12 * 1.55], [1.1, 2.0])
     parts = coldstart.cold_start(parameters(fin=2e9), 2e9, curve, preset=1.9)

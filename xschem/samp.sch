@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 1220 230 0 1 {name=l136 lab=md}
 C {devices/lab_pin.sym} 1180 260 0 0 {name=l137 lab=ckln}
 C {devices/lab_pin.sym} 1220 290 0 1 {name=l138 lab=mt}
 C {devices/lab_pin.sym} 1220 260 0 1 {name=l139 lab=vss}
-T {Two units with the 0.28 mA tail move the decision to C0's edge. With one unit and 125 uA it came 10 to 14 ps before CK's crossing.} 1240 120 0 0 0.2 0.2 {}
+T {Two units with the 0.28 mA tail hold the track side on until CK's crossing, which puts the decision near C0's edge} 1240 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1500 260 0 0 {name=QM6 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1520 230 0 1 {name=l140 lab=ml}
 C {devices/lab_pin.sym} 1480 260 0 0 {name=l141 lab=ckpl}

@@ -5,6 +5,7 @@ from rawpi.model.plant import REFERENCE_CYCLES, Curve, Plant, Table
 from rawpi.model.tables import METASTABLE, VMON
 
 SEARCH_STEPS = 3
+BAND0_STEPS = 4            # a search that ends at band 0 reads band 0 again
 SEARCH_WAIT = 8            # logic cycles after each band change
 SEARCH_SAMPLES = 4         # majority of these
 LOCK_COUNT = 32            # consecutive logic cycles with t1 to t3 low and no trip
@@ -18,9 +19,9 @@ def cold_start(parameters, fin, curve, preset, temperature=27.0, vdd=2.5, ck_ske
     - Reset and preset last until the offset loops have acquired in their
       fast state, in whole logic cycles.
     - The band search takes three steps of SEARCH_WAIT logic cycles and a
-      majority of SEARCH_SAMPLES samples, whatever the outcome. The band
-      that it keeps is the one whose curve is given, which the block runs
-      chose by the same rule.
+      majority of SEARCH_SAMPLES samples, and a fourth when it ends at band 0.
+      The band that it keeps is the one whose curve is given, which the
+      block runs chose by the same rule.
     - After release the loop runs from the preset. Lock is declared after
       LOCK_COUNT logic cycles in a row with t1 to t3 low and neither vmon
       trip, and the start is over once lock is declared and the phase error
@@ -28,8 +29,9 @@ def cold_start(parameters, fin, curve, preset, temperature=27.0, vdd=2.5, ck_ske
     """
     logic = REFERENCE_CYCLES / fin
     reset_cycles = max(1, math.ceil(parameters.offset_acquire / logic))
-    search_cycles = SEARCH_STEPS * (SEARCH_WAIT + SEARCH_SAMPLES)
     band = parameters.band
+    steps = BAND0_STEPS if band == 0 else SEARCH_STEPS
+    search_cycles = steps * (SEARCH_WAIT + SEARCH_SAMPLES)
     table = Table(corner=parameters.corner, temperature=temperature, vdd=vdd, preset=preset,
                   window=parameters.window, curves={band: curve}, loop=parameters, ck_skew=ck_skew,
                   decision=0.0, metastable=METASTABLE, vmon=dict(VMON))

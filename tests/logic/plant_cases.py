@@ -173,9 +173,9 @@ async def cold_start(dut, corner, fin, name):
     by_delay = delay_band(probe, fin)
     case.checks.figures.update({"preset_delays_ps": delays_ps(probe), "probe_band": expected})
     case.expect(steady(probe), "no band at the preset within the samplers' metastable window")
-    # The samplers decide a few ps after C0's edge, so a band up to that much longer
-    # than half a period at the preset reads short.
-    case.expect(expected is not None and expected - by_delay in (0, 1),
+    # The samplers decide about a ps before C0's edge, so a band that much shorter than
+    # half a period at the preset reads long, and the search keeps the band below.
+    case.expect(expected is not None and by_delay is not None and by_delay - expected in (0, 1),
                 f"probes keep band {expected}, half a period lies above band {by_delay} at the preset")
 
     await case.start()

@@ -47,6 +47,22 @@ The sampler clock comes from CK, a dstage driven by rx beside C0, so that the sa
 
 The efb input is the same in every cell that has one: two npn13G2 Nx=1 followers with collectors at vdda, each with a unit tail.
 
+## Samplers
+
+Each sampler is a CML master-slave flop clocked by CK, with emitter-follower shifts on the clock and a CML-to-CMOS converter to 1.2 V. A probe reads a band short only when all four samplers see their tap low at C0's rising edge, so the decision must fall at that edge and not at CK's crossing. The master's tail carries 0.28 mA into 1.15 kohm loads, its track switch is two units, and the clock followers carry 0.27 mA. The master therefore keeps tracking close to CK's crossing, and the decision falls about CK's skew ahead of it, just before C0's edge.
+
+The samp bench (benches/samp.py) walks a data edge through the clock edge in 1 ps steps and reads where the decision flips. Rising and falling data flip at the same skew.
+
+| figure | typ | slow | fast |
+| --- | --- | --- | --- |
+| decision against CK's crossing | -5.0 ps | -6.9 ps | -3.6 ps |
+| C0 to CK skew (line bench) | 3.6 ps | 6.1 ps | 2.4 ps |
+| sampling instant against C0's edge | -1.4 ps | -0.8 ps | -1.2 ps |
+| clock to q | 0.64 ns | 0.94 ns | 0.47 ns |
+| power of one sampler | 3.0 mW | 2.0 mW | 4.4 mW |
+
+These come from samp and line bench runs of the schematics at each corner (signoff sim). Because the instant lies just before C0's edge, a band whose delay at the preset is within about 1 ps of half a period reads long, and the search keeps the next shorter band, which the band overlap lets lock.
+
 ## Loop
 
 The PFD compares the rising edge of C0 (refp) with the rising edge of inverted S4 (fbp is S4's outn). UP raises vctrl and shortens the line, so a feedback edge that leads the reference (line short) gives DN. After en rises an arm flop holds both flops reset until the first falling feedback edge, so the first pair compared is a rising feedback edge and the reference edge after it. The reset pulse is 57 to 68 ps at the three corners.
@@ -94,7 +110,7 @@ The model bench (benches/model.py) measures every input at the corner from the t
 
 Random jitter is an estimate. Each block's output noise density is divided by its simulated slew squared, folded into 0 to fin/2 because the timing is sampled once a period, shaped by the loop (the line and receiver by 1/(1 + P), the pump by its transfer to vctrl), and integrated over 100 kHz to 1.5 GHz. The transient runs are noiseless, so no jitter is read from them. `make noise` draws the phase noise by source from a typical 3 GHz run (doc/phase_noise.png).
 
-Cold start runs the sequencer's timing on the plant with the lock band's measured curve: reset and preset long enough for the offset loops' fast acquisition (25 ns, in whole logic cycles), three search steps of 8 waits and 4 samples, release, the 32-cycle lock count and settling to 1.5 ps.
+Cold start runs the sequencer's timing on the plant with the lock band's measured curve: reset and preset long enough for the offset loops' fast acquisition (25 ns, in whole logic cycles), three search steps of 8 waits and 4 samples (four when the search ends at band 0), release, the 32-cycle lock count and settling to 1.5 ps.
 
 The same package gives the logic testbench its plant (rawpi/model/plant.py), with band tables for typ, slow and fast generated from line and model bench runs by tools/band_tables.py.
 
@@ -138,7 +154,9 @@ A write to control that sets bit 5, or that changes the force bit or (with force
 - Forced band: the search is replaced by 8 cycles at the preset in the forced band, then the release, with no tracking. A trip flag in 4 consecutive cycles, or t2 high in 4 consecutive samples, sets search failed at once.
 - Parked (search failed): preset high, cp_en low, locked low, band held, until a restart or reset.
 
-Band tracking also runs in the lock wait, which the plan gave to lock alone. The samplers decide a few ps after C0's edge (CK's skew plus their decision point, 8 ps in the slow band table), so a probe reads a band short whose delay at the preset is up to that much above half a period. The loop then needs vctrl above the preset, at the slow corner above the 2.0 V trip, and in the model cold starts at 2.0085 and 2.5086 GHz failed all four attempts that way. With the step in the lock wait, that release steps one band shorter and locks inside the window.
+Band tracking also runs in the lock wait, which the plan gave to lock alone. The samplers decide about 1 ps before C0's edge (Samplers, above), so a probe reads a band short only when its delay at the preset lies at least that far below half a period, and the loop then locks below the preset. A tap edge inside the samplers' metastable window can still read either way, and the temperature can move while the lock wait runs. Either can leave a lock point above the preset, and with the step in the lock wait such a release steps one band shorter and locks inside the window.
+
+The probe bench (benches/probe.py) runs the search on transistors. It holds the whole top level as a probe does (preset high, pump off, code 0, the samplers' load) in each band that rawpi_ctrl's search asks for, simulates 10 ns, and reads the four samplers and the line's delay over the last 3 ns. rawpi_ctrl runs in Icarus on those readings (rawpi/search.py) until it releases or fails. Its rows at 2 and 3 GHz require that the search chooses a band whenever band 0 is short at the preset, and that the chosen band's delay at the preset is at most half a period.
 
 ### Code slew and mux switching
 

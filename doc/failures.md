@@ -40,6 +40,15 @@ This ngspice build prints only wall-clock analysis and elapsed times, even with 
 - The first static-current reading of the level shifter took the peak of integration ringing. It is now a time average over a settled window.
 - A 2 GHz divider run stopped with "timestep too small" after the npn13G2 thermal node turned NaN at a pulse-source breakpoint. The testbench clock is now a sine with a third harmonic that starts at its peak.
 
+## Samplers decided before C0's edge
+
+The band search failed at the slow corner at 3.0 GHz and never released the loop. Band 0 was 9.3 ps short of half a period at the preset and could lock, but the t4 sampler read it long, so every probe read long, the fourth step read band 0 long too, and search failed was set. At typ the search kept band 1 at 3 GHz although band 2 was 4.5 ps short. The probe bench shows both on the transistor top level.
+
+- Cause: the samplers' master decided 10 to 14 ps before CK's crossing (samp bench, -14.1 ps at typ, -11.0 at slow, -10.2 at fast), while CK lags C0 by only 2 to 8 ps. The sampling instant therefore sat up to about 10 ps before C0's edge, and a band read short only when it was that far below half a period at the preset.
+- The benches missed it because the line, interpolator and loop benches pick the band from the line's measured delay, never from the samplers, and the plant's band tables took the decision at CK's edge, which had the wrong sign. The samp bench also stopped at its operating point.
+- Fix: faster clock followers (0.27 mA), a 0.28 mA master tail into 1.15 kohm, and a two-unit track switch keep the master tracking up to CK's crossing. The decision now falls SAMP_RANGE before CK's crossing, about 1 ps before C0's edge. Each sampler draws about 1.4 mW more. The band tables take the decision point from a samp bench run at each corner.
+- A trial with 60 fF more on each CK output, which delays CK to 22 ps after C0, also made the slow probe read band 0 short. It was not kept, because it moves the instant with the corner's CK delay instead of removing the early decision.
+
 ## Sampler and output buffer
 
 - obuf read 49.8% with pulse sources because the unbalanced start left one device of each pair self-heated. The sources now start at their mean.
@@ -67,7 +76,7 @@ This ngspice build prints only wall-clock analysis and elapsed times, even with 
 
 ## Control logic
 
-- With band tracking only after lock, a cold start at slow 2.0085 and 2.5086 GHz never locked. Half a period sat 6 to 7 ps below a band's preset delay, the samplers (deciding 8 ps after C0 in the slow table) read that band short, the loop then needed vctrl above 2.0 V, the hi trip blocked the lock count, and four attempts set search failed after 1169 cycles. The lock wait now takes vmon's window requests too, so the release steps one band shorter and locks inside the window. A sweep of 25 such starts at typ and slow stays in the logic bench.
+- With band tracking only after lock, a cold start at slow 2.0085 and 2.5086 GHz never locked. Half a period sat 6 to 7 ps below a band's preset delay, the plant's samplers (then placed at CK's edge, 8 ps after C0 in the slow table, while the transistor samplers decided before C0) read that band short, the loop then needed vctrl above 2.0 V, the hi trip blocked the lock count, and four attempts set search failed after 1169 cycles. The lock wait now takes vmon's window requests too, so the release steps one band shorter and locks inside the window. A sweep of 25 such starts at typ and slow stays in the logic bench.
 - A phase-continuous 2 to 3 GHz step is followed by band tracking, so it cannot show loss of lock. That case now expects tracking, and the loss case jumps to 4.19 GHz at typ, where band 3 cannot reach two thirds of a period before tracking acts.
 - The out-of-range frequencies taken from the first loop (1.5 GHz at fast, 4 GHz at slow) are inside today's tables. The cases now place them from the typ table, at 0.64 and 6.46 GHz.
 - The first bench counted a passed case without its check record as clean, which hid cold-start records written under other names. The bench now refuses such a case.
