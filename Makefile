@@ -49,9 +49,11 @@ doc/tuning_curves.png: all tools/plot_tuning.py
 	$(PYTHON) tools/plot_tuning.py build/plots/line_typ/spec/line/typ build/plots/line_slow/spec/line/slow \
 		build/plots/line_fast/spec/line/fast $@
 
+# signoff sim exits non-zero when a row is missed, so its status is ignored
+# here and the plot checks that the loop run wrote its phase errors.
 doc/lock_transient.png: all tools/plot_lock.py
-	signoff sim signoff/rawpi.toml loop --corner typ --at fin=3e9 --out build/plots/loop
-	$(PYTHON) tools/plot_lock.py build/plots/loop/spec/loop/typ*/phase_error.csv $@
+	-signoff sim signoff/rawpi.toml loop --corner typ --at fin=3e9 --out build/plots/loop
+	$(PYTHON) tools/plot_lock.py build/plots/loop/spec/loop/typ_fin_3000000000.0/phase_error.csv $@
 
 # PHASE NOISE BY SOURCE
 noise: doc/phase_noise.png

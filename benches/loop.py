@@ -6,7 +6,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rawpi import lineset, measure, spice  # noqa: E402
+from rawpi import bench, lineset, measure, spice  # noqa: E402
 from rawpi.top import edge_time, smooth_step, clock_lines, top_deck  # noqa: E402
 
 RELEASE_OFFSET = -30e-12     # s of half-period delay, line short

@@ -21,7 +21,7 @@ Plan review
      - high
      - A probe reads short only when t1 to t4 all sample low.
      - Logic bench from reset at 2.7 and 3.0 GHz with the slow-corner band table, model cold start at slow.
-     - Logic bench (Icarus around the phase-domain plant): the scripted R1 line keeps band 2, slow 3.0 and 2.7 GHz lock in band 1 in 71 cycles, at 3.72 GHz (where slow band 4 is 1.15 periods) the logic keeps band 0 and locks; the t4-alone logic fault fails 9 checks. Model cold start at slow, 3 GHz: no harmonic lock, 0.757 us. Note that today's slow table needs 3.3 GHz or more before band 4 aliases
+     - Logic bench (Icarus around the phase-domain plant, slow table at 125 C): the scripted R1 line keeps band 2, slow 3.0 and 2.7 GHz keep band 0 and lock in 83 cycles, at 2.84 GHz (where slow band 4 is 1.15 periods) the logic keeps band 0 and locks; the t4-alone logic fault fails LOGICFAULT checks. Model cold start at slow, 3 GHz: no harmonic lock, 0.885 us. Probe bench (transistors): the slow search keeps band 0 at 3 GHz and band 1 at 2 GHz
    * - R2
      - Released 30 ps short, a PFD that accepts C0's edge first pairs each reference edge with the following feedback edge and drives vctrl to the short end.
      - high
@@ -101,7 +101,7 @@ Second review
      - high
      - CK is driven from rx beside C0 with the same load as C0, so the samplers clock on C0's edge.
      - Line bench C0 against CK skew; sampler decision offset at three corners.
-     - line (schematic): CK lags C0 by 4.2 ps typ, 8.0 ps slow, 2.7 ps fast; samp decides 10 to 14 ps before the clock crossing
+     - line (schematic): CK lags C0 by 3.6 ps typ, 6.1 ps slow, 2.4 ps fast; samp decides 5.0, 6.9 and 3.6 ps before CK's crossing, so the sampling instant lies 0.8 to 1.4 ps before C0's edge
    * - S2
      - Warming after lock moves a line locked near 1.9 V out of the window, because rsil changes 1.65:1 over temperature and one band covers about 1.25:1.
      - high
@@ -264,3 +264,23 @@ Review of the revised plan
      - Window comparators near 1.85 and 1.25 V that request a band step.
      - vmon bench for the new levels; logic bench temperature ramps.
      - Logic bench ramps 27 to 125 C and 27 to -40 C: band steps in the right direction, lock held. Window comparators on their own bench: trips 1.8494 and 1.2505 V at typ, within 3 mV at slow and fast. Not in the design yet
+
+Faults found in the design
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 17 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - D1
+     - Slow, 3 GHz: band 0 is 9 ps short at the preset, but the samplers decide 11 ps before CK and read it long, so the search fails.
+     - high
+     - Master retimed to decide at C0's edge.
+     - Probe bench, three corners.
+     - PROBE_RESULT

@@ -229,9 +229,8 @@ async def cold_start_slow_2g7(dut):
 
 @cocotb.test()
 async def aliased_probe_slow(dut):
-    """Design review R1 with the plant: the slow corner where band 4, the first probe, is 1.15
-    periods long at the preset and t4 reads low. Above 3 GHz with today's slow table, because
-    in 2 to 3 GHz no band that the search probes passes one period."""
+    """Design review R1 with the plant: the slow corner at its own temperature, at the input
+    frequency where band 4, the first probe, is 1.15 periods long at the preset and t4 reads low."""
     table = model().load_table("slow")
     fin = 1.15 / preset_probe(table, 3.0e9, table.temperature)[4][0]
     case, probe, expected = await cold_start(dut, "slow", fin, name="aliased_probe_slow")
