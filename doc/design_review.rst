@@ -21,19 +21,19 @@ Plan review
      - high
      - A probe reads short only when t1 to t4 all sample low.
      - Logic bench from reset at 2.7 and 3.0 GHz with the slow-corner band table, model cold start at slow.
-     - Logic bench (Icarus around the phase-domain plant, slow table at 125 C): the scripted R1 line keeps band 2, slow 3.0 and 2.7 GHz keep band 0 and lock in 83 cycles, at 2.84 GHz (where slow band 4 is 1.15 periods) the logic keeps band 0 and locks; the t4-alone logic fault fails LOGICFAULT checks. Model cold start at slow, 3 GHz: no harmonic lock, 0.885 us. Probe bench (transistors): the slow search keeps band 0 at 3 GHz and band 1 at 2 GHz
+     - Logic bench (Icarus around the phase-domain plant, slow table at 125 C): the scripted R1 line keeps band 2, slow 3.0 and 2.7 GHz keep band 0 and lock in 83 cycles, at 2.84 GHz (where slow band 4 is 1.15 periods) the logic keeps band 0 and locks; the t4-alone logic fault fails 13 checks. Model cold start at slow, 3 GHz: no harmonic lock, 0.885 us. Probe bench (transistors): the slow search keeps band 0 at 3 GHz and band 1 at 2 GHz
    * - R2
      - Released 30 ps short, a PFD that accepts C0's edge first pairs each reference edge with the following feedback edge and drives vctrl to the short end.
      - high
      - After en rises the reference flop stays reset until the first feedback edge.
      - pfdcp bench, en released at eight phases with UP and DN sign checked; loop bench released from the short side at every corner.
-     - pfdcp (schematic): 0 of 16 releases with the wrong sign at typ, slow and fast. Loop (schematic): released 33 ps short at typ, 3 GHz, locks with +1.0 ps of static error. Slow, 3 GHz: band 0 is only 10 ps short at the preset, so the 30 ps release is not reached (open)
+     - pfdcp (schematic): 0 of 16 releases with the wrong sign at typ, slow and fast. Loop (schematic): released 33 ps short at typ, 3 GHz, locks with +1.1 ps of static error. Slow, 3 GHz: band 0 is only 10 ps short at the preset, so the 30 ps release is not reached (open)
    * - R3
      - vmon trips and the preset sat inside the window that the range rows were judged on, so slow 3 GHz never declares lock and fast 2 GHz fails while locked.
      - high
      - Window 1.2 to 1.9 V, preset 1.9 V, trips at 1.1 and 2.0 V, pump matched 1.1 to 2.0 V, 256-cycle lock timeout.
      - Line bench range and overlap over the window, using the simulated preset and trip levels; transistor loop at slow, 3 GHz.
-     - line (schematic), window from simulated vref levels: 1.13 to 4.61 GHz at typ, 0.80 to 3.18 GHz at slow, 1.75 to 6.24 GHz at fast; smallest overlap 7.4, 5.5 and 7.5%
+     - line (schematic), window from simulated vref levels: 1.12 to 4.60 GHz at typ, 0.80 to 3.19 GHz at slow, 1.75 to 6.23 GHz at fast; smallest overlap 7.3, 5.6 and 7.5%
    * - R4
      - Varactor wells on vctrl and gates on the outputs stay in accumulation, giving about 1.1:1 of swing where the bands need 1.5:1.
      - high
@@ -51,13 +51,13 @@ Plan review
      - high
      - Dummy stage input after S4, equal load on C0 and every stage output, sampler clock from a separate stage.
      - Line bench prints every spacing, at each corner and in the mismatch run.
-     - line (schematic), eight spacings printed: worst error 0.72 ps typ, 0.80 ps slow, 0.58 ps fast; mismatch run fails in the line search (open)
+     - line (schematic), eight spacings printed: worst error 1.25 ps typ, 1.45 ps slow, 0.73 ps fast; mismatch run fails in the line search (open)
    * - R7
      - Mixing single-pole edges 41.7 ps apart gives 3.6 to 4 ps of interval INL against a limit of 1.3 ps.
      - high
      - Band-limited tap-select outputs, degenerated cells.
      - Interpolator bench at typical without mismatch, both fill modes.
-     - interp (schematic) at typ in CI: 0.86 ps interval INL mirrored, 0.80 ps in-order; monotonic in both
+     - interp (schematic) at typ in CI: 0.91 ps interval INL mirrored, 0.84 ps in-order; monotonic in both
    * - R8
      - With an unreachable band forced, vmon drops lock, the search restores the forced band and this repeats with no failure flag.
      - medium
@@ -75,13 +75,13 @@ Plan review
      - medium
      - Loop lock read from the waveforms; the logic flag judged by the logic bench; CPU budget per bench.
      - Each bench logs its CPU time; a whole signoff run timed on 8 cores.
-     - cpu_s in every bench; loop 1002 CPU s at typ, line 406 to 441, interp 682 to 934, buffer 407 to 484, model 314 to 639 a run; the whole CI took 53 minutes on 8 cores (README)
+     - cpu_s in every bench; loop 959 CPU s at typ, line 452 to 552, interp 761 to 944, buffer 330 to 867, model 307 to 921 a run; the whole CI took 58 minutes on 8 cores with its loop bench stopping at once (README)
    * - R11
      - The tuning budget was exactly 4.0:1 with no margin.
      - medium
      - 4.4:1 over the working window.
      - Line bench at slow (3 GHz end) and fast (2 GHz end).
-     - line (schematic): 3.18 GHz reached at slow, 1.75 GHz at fast
+     - line (schematic): 3.19 GHz reached at slow, 1.75 GHz at fast
 
 Second review
 -------------
@@ -165,7 +165,7 @@ Reading the netlists and waveforms of the first loop's CI run found thirteen mor
      - medium
      - Gray-coded selects.
      - Interpolator bench, INL per interval.
-     - Gray selects in the decoder and both tap selects. In the design, the first loop's tap select decodes Gray on its switch gates: interval INL 0.86, 1.67 and 1.68 ps at typ, slow and fast in CI, against 0.95, 3.07 and 1.87 ps with the binary selects. On the DC-coupled tap select, intervals 1 and 5 still show -0.41 ps at w = 2 in both fills (cause not found)
+     - Gray selects in the decoder and both tap selects. In the design, the first loop's tap select decodes Gray on its switch gates: interval INL 0.91, 2.10 and 1.67 ps at typ, slow and fast in CI, against 0.95, 3.07 and 1.87 ps with the binary selects. On the DC-coupled tap select, intervals 1 and 5 still show -0.41 ps at w = 2 in both fills (cause not found)
    * - L5
      - An interval hump of 0.7 to 0.95 ps near w = 9 from a limiting undegenerated obuf pair.
      - medium
@@ -268,6 +268,8 @@ Review of the revised plan
 Faults found in the design
 --------------------------
 
+A fault that a bench found in the design after the reviews is kept here with its fix. The story is in doc/failures.md.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 8 25 17 10
@@ -279,8 +281,8 @@ Faults found in the design
      - test or run
      - result
    * - D1
-     - Slow, 3 GHz: band 0 is 9 ps short at the preset, but the samplers decide 11 ps before CK and read it long, so the search fails.
+     - Slow 3 GHz: band 0, 9 ps short at the preset, reads long because the samplers decide 11 ps before CK.
      - high
-     - Master retimed to decide at C0's edge.
-     - Probe bench, three corners.
-     - PROBE_RESULT
+     - Master decides at C0's edge.
+     - Probe bench.
+     - Every corner keeps a band, slow 3 GHz band 0.

@@ -18,48 +18,50 @@ Rawpi is the receive-side clock of a die-to-die lane on IHP SG13G2. It locks a d
 
 ## Results
 
-Every figure below comes from the schematics, because no block is drawn yet, and from the clean-clone CI run of commit 7ec5665, the last design change (`.ci/run`, `signoff run signoff/rawpi.toml -j 8`, empty HOME), unless the row says model. Model figures come from the phase-domain model fed by transistor measurements at the corner; its random jitter is an estimate from .noise sensitivities and device noise, never read from a noiseless transient. Rows that are not met, and every part not built, stand in signoff/pending with their reason.
+Every figure below comes from the schematics, because no block is drawn yet, and from the clean-clone CI run of commit c01adcf, the last design change (`.ci/run`, `signoff run signoff/rawpi.toml -j 8`, empty HOME), unless the row says model. That run's loop bench stopped at its first line on an import slip, so the loop rows come from `signoff sim` loop runs of commit 606b6a4, the same design, at each corner. Model figures come from the phase-domain model fed by transistor measurements at the corner; its random jitter is an estimate from .noise sensitivities and device noise, never read from a noiseless transient. Rows that are not met, and every part not built, stand in signoff/pending with their reason.
 
 | row | limit | typ | slow | fast | run |
 | --- | --- | --- | --- | --- | --- |
 | transistor loop locks, released 30 ps short at 3 GHz | 1 | 1 | no figure (pending) | no figure (pending) | loop |
-| static phase error | within 6 ps | +1.04 ps | - | - | loop |
-| power, both supplies | 150 mW | 102.4 mW | | | loop |
+| static phase error | within 6 ps | +1.07 ps | - | - | loop |
+| power, both supplies | 150 mW | 109.5 mW | | | loop |
 | logic clock divide ratio | 32 | 32.000 | - | - | loop |
-| highest input frequency | 3.0 GHz or more | 4.61 GHz | 3.19 GHz | 6.24 GHz | line |
-| lowest input frequency | 2.0 GHz or less | 1.13 GHz | 0.80 GHz | 1.75 GHz | line |
-| band overlap | 5% or more | 7.4% | 5.6% | 7.5% | line |
-| tap spacing error | 4 ps | 0.72 ps | 0.80 ps | 0.58 ps | line |
-| interpolator INL in a tap interval, mirrored / in-order | 1.3 ps | 0.86 / 0.80 ps | 1.67 / 1.73 ps | 1.68 / 1.91 ps | interp |
-| phase INL over 128 codes, mirrored / in-order | 6 ps | 0.80 / 0.76 ps | 1.63 / 1.35 ps | 1.01 / 1.05 ps | interp |
+| highest input frequency | 3.0 GHz or more | 4.60 GHz | 3.19 GHz | 6.23 GHz | line |
+| lowest input frequency | 2.0 GHz or less | 1.12 GHz | 0.80 GHz | 1.75 GHz | line |
+| band overlap | 5% or more | 7.3% | 5.6% | 7.5% | line |
+| tap spacing error | 4 ps | 1.25 ps | 1.45 ps | 0.73 ps | line |
+| interpolator INL in a tap interval, mirrored / in-order | 1.3 ps | 0.91 / 0.84 ps | 2.10 / 2.13 ps | 1.67 / 1.92 ps | interp |
+| phase INL over 128 codes, mirrored / in-order | 6 ps | 0.71 / 0.74 ps | 1.57 / 1.56 ps | 0.99 / 1.00 ps | interp |
 | monotonic over 128 codes, mirrored / in-order | 1 | 1 / 1 | 1 / 1 | 1 / 1 | interp |
-| output duty cycle | 48 to 52% | 51.2% | 54.1% | no figure (pending) | buffer |
-| loop bandwidth at 3 GHz / 2 GHz (model) | 8 to 50 MHz, 15 to 25 MHz at typ 3 GHz | 23.2 / 14.3 MHz | 22.9 / 19.8 MHz | 22.2 / 17.0 MHz | model |
-| random jitter at 3 GHz / 2 GHz (model estimate) | 0.5 ps rms | 0.67 / 0.77 ps | 1.05 / 1.12 ps | 0.47 / 0.53 ps | model |
-| cold start at 3 GHz / 2 GHz (model) | 2 us | 0.76 / 1.12 us | 0.76 / 1.12 us | 0.76 / 1.12 us | model |
+| output duty cycle | 48 to 52% | 51.3% | 55.1% | no figure (pending) | buffer |
+| loop bandwidth at 3 GHz / 2 GHz (model) | 8 to 50 MHz, 15 to 25 MHz at typ 3 GHz | 23.2 / 14.0 MHz | 23.4 / 19.5 MHz | 21.3 / 16.7 MHz | model |
+| random jitter at 3 GHz / 2 GHz (model estimate) | 0.5 ps rms | 0.67 / 0.78 ps | 1.05 / 1.13 ps | 0.47 / 0.54 ps | model |
+| cold start at 3 GHz / 2 GHz (model) | 2 us | 0.76 / 1.12 us | 0.89 / 1.12 us | 0.76 / 1.12 us | model |
+| band search at the preset, 3 GHz / 2 GHz: band kept, its delay below half a period | a band whenever band 0 is short, delay below half a period | 2, 4.7 ps / 3, 30.9 ps | 0, 10.7 ps / 1, 36.7 ps | 3, 20.4 ps / 6, 20.6 ps | probe |
 | added jitter for 25 mV of 10 MHz supply ripple (stretch) | 2 ps pk-pk | 0.29 ps | | | loop |
 | control logic bench: failed checks, cases, unknowns after reset | 0, at least 7, 0 | 0, 27, 0 | | | logic |
 
-A dash is a figure that the run did not give. At slow the loop bench stops before the release, because band 0 at the preset is only about 10 ps short of half a period, and at fast the loop deck finds no operating point. The ripple figure is read over about a third of one 10 MHz ripple period, which is less than the specification asks (see signoff/pending). The fast buffer run and the line, interpolator and buffer mismatch samples stop at their operating point or for their cost (see signoff/pending). The interval INL misses 1.3 ps at slow and fast.
+A dash is a figure that the run did not give. At slow the loop bench stops before the release, because band 0 at the preset is only about 10 ps short of half a period, and at fast the loop deck finds no operating point. The ripple figure is read over about a third of one 10 MHz ripple period, which is less than the specification asks (see signoff/pending). The fast buffer run does not finish within its 30 minutes, and the line, interpolator and buffer mismatch samples stop at their operating point or for their cost (see signoff/pending). The interval INL misses 1.3 ps at slow and fast.
 
 The circuits designed since the first loop (offset loops on every line stage, buffered samplers, a DC-coupled Gray tap select with the array's wire loads, a degenerated buffer with a duty loop, a new PFD and pump, vmon's window comparators) meet their rows on their own benches but are not in this design yet: merged, the top level finds no DC operating point (doc/failures.md). doc/design_review.rst gives each case with its result.
 
 ### CPU time
 
-That whole `.ci/run` took 3164 s (53 minutes) on 8 cores, against an aim of 30 minutes. CPU seconds of each bench run, as the benches print them (cpu_s), from that run:
+That whole `.ci/run` took 3488 s (58 minutes) on 8 cores, against an aim of 30 minutes, with its loop bench stopping at once and its fast buffer run cut at 30 minutes. CPU seconds of each bench run, as the benches print them (cpu_s), from that run and, for the loop, from the `signoff sim` runs:
 
 | bench | typ | slow | fast | other runs |
 | --- | --- | --- | --- | --- |
-| line | 407 | 406 | 441 | 4 of 16 mismatch samples ran to the end, 2588 s together; the others stop early |
-| interp | 682 | 934 | 903 | mismatch samples stop at once |
-| buffer | 484 | 407 | stops at its operating point | mismatch samples stop at once |
-| loop | 1002 | stops before the release | stops at its operating point | ripple 998; 2 GHz stops at its first time point |
-| model | 322 | 461 | 631 | 3 GHz and 2 GHz at each corner, 314 to 639 each |
-| pfdcp | 114 | 132 | 150 | |
-| rx, vref, vmon | 4 to 16 | 4 to 22 | 4 to 25 | |
-| logic | 28 (no corner) | | | |
+| line | 530 | 452 | 552 | 5 of 16 mismatch samples ran to the end, 2666 s together; the others stop early |
+| interp | 761 | 906 | 944 | mismatch samples stop at once |
+| buffer | 867 | 330 | cut at 30 minutes | mismatch samples stop at once |
+| loop | 959 | stops before the release | stops at its operating point | ripple 969; 2 GHz stops at 6.9 ns, time step too small |
+| model | 391 | 486 | 777 | 3 GHz and 2 GHz at each corner, 307 to 921 each |
+| probe, 3 GHz / 2 GHz | 457 / 692 | 575 / 331 | 582 / 796 | |
+| pfdcp | 142 | 180 | 210 | |
+| rx, vref, vmon | 3 to 22 | 3 to 26 | 3 to 23 | |
+| logic | 44 (no corner) | | | |
 
-The faults check (the logic fault and the loop capacitor fault, each rerunning its bench on a patched copy) took 375 s of wall time.
+The faults check (the logic fault and the loop capacitor fault, each rerunning its bench on a patched copy) took 289 s of wall time.
 
 The lock transient (doc/lock_transient.png) and the tuning curves (doc/tuning_curves.png) are made by `make plots`, and the phase noise by source (doc/phase_noise.png, model estimate) by `make noise`.
 

@@ -27,39 +27,43 @@ Every figure here is from the schematics, simulated in ngspice by `signoff run s
 | cell0 to cell15 | in | 1.2 V | interpolator cell states from the fill decoder |
 | sclkp, sclkn | out | CML | sampling clock to the samplers' load |
 | clk_logic | out | 1.2 V | fin/32 |
-| samp1 to samp4 | out | 1.2 V | t1 to t4 sampled on C0's edge |
+| samp1 to samp4 | out | 1.2 V | t1 to t4 sampled about 1 ps before C0's rising edge |
 | vmon_hi, vmon_lo | out | 1.2 V | vctrl above 2.0 V or below 1.1 V |
 | vctrl | inout | analog | loop control voltage, for test |
 
 ## Performance
 
-Figures from the schematics in the clean-clone CI run of commit 7ec5665, except the model rows, which come from the phase-domain model fed by transistor measurements at each corner. Random jitter is an estimate from .noise sensitivities and device noise.
+Figures from the schematics in the clean-clone CI run of commit c01adcf, except the loop rows, which come from `signoff sim` loop runs of commit 606b6a4 (the same design), and the model rows, which come from the phase-domain model fed by transistor measurements at each corner in that CI run. Random jitter is an estimate from .noise sensitivities and device noise.
 
 | figure | limit | typ | slow | fast | bench |
 | --- | --- | --- | --- | --- | --- |
 | locks from 30 ps short at 3 GHz | yes | yes | - | - | loop |
-| static phase error | within 6 ps | +1.04 ps | - | - | loop |
-| power, both supplies | 150 mW | 102.4 mW | | | loop |
-| highest frequency, band 0 at the top of the window | 3.0 GHz | 4.61 GHz | 3.19 GHz | 6.24 GHz | line |
-| lowest frequency, band 7 at the bottom of the window | 2.0 GHz | 1.13 GHz | 0.80 GHz | 1.75 GHz | line |
-| smallest band overlap | 5% | 7.4% | 5.6% | 7.5% | line |
-| tap spacing error | 4 ps | 0.72 ps | 0.80 ps | 0.58 ps | line |
+| static phase error | within 6 ps | +1.07 ps | - | - | loop |
+| power, both supplies | 150 mW | 109.5 mW | | | loop |
+| highest frequency, band 0 at the top of the window | 3.0 GHz | 4.60 GHz | 3.19 GHz | 6.23 GHz | line |
+| lowest frequency, band 7 at the bottom of the window | 2.0 GHz | 1.12 GHz | 0.80 GHz | 1.75 GHz | line |
+| smallest band overlap | 5% | 7.3% | 5.6% | 7.5% | line |
+| band kept by the search at 3 GHz / 2 GHz, its delay below half a period at the preset | | 2, 4.7 ps / 3, 30.9 ps | 0, 10.7 ps / 1, 36.7 ps | 3, 20.4 ps / 6, 20.6 ps | probe |
+| tap spacing error | 4 ps | 1.25 ps | 1.45 ps | 0.73 ps | line |
 | capacitance on vctrl | | 665 fF | 611 fF | 770 fF | line |
-| C0 to CK skew | | 4.2 ps | 8.0 ps | 2.7 ps | line |
-| duty cycle at the samplers' load | 48 to 52% | 51.2% | 54.1% | - | buffer |
-| loop bandwidth at 3 GHz / 2 GHz | 8 to 50 MHz | 23.2 / 14.3 MHz | 22.9 / 19.8 MHz | 22.2 / 17.0 MHz | model |
-| random jitter at 3 GHz / 2 GHz, 100 kHz to 1.5 GHz (estimate) | 0.5 ps rms | 0.67 / 0.77 ps | 1.05 / 1.12 ps | 0.47 / 0.53 ps | model |
-| cold start at 3 GHz / 2 GHz | 2 us | 0.76 / 1.12 us | 0.76 / 1.12 us | 0.76 / 1.12 us | model |
+| C0 to CK skew | | 3.6 ps | 6.1 ps | 2.4 ps | line |
+| samplers' decision against CK's crossing | | -5.0 ps | -6.9 ps | -3.6 ps | samp |
+| duty cycle at the samplers' load | 48 to 52% | 51.3% | 55.1% | - | buffer |
+| loop bandwidth at 3 GHz / 2 GHz | 8 to 50 MHz | 23.2 / 14.0 MHz | 23.4 / 19.5 MHz | 21.3 / 16.7 MHz | model |
+| random jitter at 3 GHz / 2 GHz, 100 kHz to 1.5 GHz (estimate) | 0.5 ps rms | 0.67 / 0.78 ps | 1.05 / 1.13 ps | 0.47 / 0.54 ps | model |
+| cold start at 3 GHz / 2 GHz | 2 us | 0.76 / 1.12 us | 0.89 / 1.12 us | 0.76 / 1.12 us | model |
 | added jitter, 25 mV of 10 MHz ripple, read over about a third of a ripple period | 2 ps pk-pk | 0.29 ps | | | loop |
+
+The cold start counts the search's steps from reset to the release, the 32-cycle lock count and settling. At slow, 3 GHz the search keeps band 0 and reads it in a fourth step, so that start takes 0.13 us longer than at typ.
 
 ## Interpolator in both fill modes
 
 | figure | limit | fill | typ | slow | fast |
 | --- | --- | --- | --- | --- | --- |
-| INL within a tap interval | 1.3 ps | mirrored | 0.86 ps | 1.67 ps | 1.68 ps |
-| | | in-order | 0.80 ps | 1.73 ps | 1.91 ps |
-| phase INL over 128 codes | 6 ps | mirrored | 0.80 ps | 1.63 ps | 1.01 ps |
-| | | in-order | 0.76 ps | 1.35 ps | 1.05 ps |
+| INL within a tap interval | 1.3 ps | mirrored | 0.91 ps | 2.10 ps | 1.67 ps |
+| | | in-order | 0.84 ps | 2.13 ps | 1.92 ps |
+| phase INL over 128 codes | 6 ps | mirrored | 0.71 ps | 1.57 ps | 0.99 ps |
+| | | in-order | 0.74 ps | 1.56 ps | 1.00 ps |
 | monotonic | yes | mirrored | yes | yes | yes |
 | | | in-order | yes | yes | yes |
 
@@ -67,4 +71,4 @@ The in-order rows are printed for comparison and gate nothing. In this design bo
 
 ## Not yet given
 
-The loop's figures at slow, fast and 2 GHz are not available: at slow 3 GHz band 0 at the preset is only about 10 ps short of half a period, so the 30 ps short release cannot be placed, and at fast and at 2 GHz the loop deck stops at its operating point or first time point. The mismatch figures of tap spacing, interpolator INL and duty cycle are not available, because this design has no offset loops and the interpolator and buffer samples are too slow to run in CI. The loop bandwidth at the low end of the window falls to 5.3 to 10 MHz in the model.
+The loop's figures at slow, fast and 2 GHz are not available: at slow 3 GHz band 0 at the preset is only about 10 ps short of half a period, so the 30 ps short release cannot be placed, and at fast and at 2 GHz the loop deck stops at its operating point or first time point. The mismatch figures of tap spacing, interpolator INL and duty cycle are not available, because this design has no offset loops and the interpolator and buffer samples are too slow to run in CI. The loop bandwidth at the low end of the window falls to 5.4 to 9.5 MHz in the model.
