@@ -29,19 +29,20 @@ Every figure below comes from the schematics, because no block is drawn yet, and
 | highest input frequency | 3.0 GHz or more | 4.60 GHz | 3.19 GHz | 6.23 GHz | line |
 | lowest input frequency | 2.0 GHz or less | 1.12 GHz | 0.80 GHz | 1.75 GHz | line |
 | band overlap | 5% or more | 7.3% | 5.6% | 7.5% | line |
-| tap spacing error | 4 ps | 1.25 ps | 1.45 ps | 0.73 ps | line |
+| tap spacing error, line set to half a period by a vctrl source | 4 ps | 1.25 ps | 1.45 ps | 0.73 ps | line |
 | interpolator INL in a tap interval, mirrored / in-order | 1.3 ps | 0.91 / 0.84 ps | 2.10 / 2.13 ps | 1.67 / 1.92 ps | interp |
 | phase INL over 128 codes, mirrored / in-order | 6 ps | 0.71 / 0.74 ps | 1.57 / 1.56 ps | 0.99 / 1.00 ps | interp |
 | monotonic over 128 codes, mirrored / in-order | 1 | 1 / 1 | 1 / 1 | 1 / 1 | interp |
 | output duty cycle | 48 to 52% | 51.3% | 55.1% | no figure (pending) | buffer |
-| loop bandwidth at 3 GHz / 2 GHz (model) | 8 to 50 MHz, 15 to 25 MHz at typ 3 GHz | 23.2 / 14.0 MHz | 23.4 / 19.5 MHz | 21.3 / 16.7 MHz | model |
+| loop bandwidth at 3 GHz / 2 GHz (model, not yet checked against the transistor loop) | 8 to 50 MHz, 15 to 25 MHz at typ 3 GHz | 23.2 / 14.0 MHz | 23.4 / 19.5 MHz | 21.3 / 16.7 MHz | model |
+| loop bandwidth at 3 GHz, fitted to the transistor lock transient (design review L7) | 15 to 25 MHz at typ | 24 to 31 MHz, above the row | | | loop |
 | random jitter at 3 GHz / 2 GHz (model estimate) | 0.5 ps rms | 0.67 / 0.78 ps | 1.05 / 1.13 ps | 0.47 / 0.54 ps | model |
 | cold start at 3 GHz / 2 GHz (model) | 2 us | 0.76 / 1.12 us | 0.89 / 1.12 us | 0.76 / 1.12 us | model |
 | band search at the preset, 3 GHz / 2 GHz: band kept, its delay below half a period | a band whenever band 0 is short, delay below half a period | 2, 4.7 ps / 3, 30.9 ps | 0, 10.7 ps / 1, 36.7 ps | 3, 20.4 ps / 6, 20.6 ps | probe |
 | added jitter for 25 mV of 10 MHz supply ripple (stretch) | 2 ps pk-pk | 0.29 ps | | | loop |
 | control logic bench: failed checks, cases, unknowns after reset | 0, at least 7, 0 | 0, 27, 0 | | | logic |
 
-A dash is a figure that the run did not give. At slow the loop bench stops before the release, because band 0 at the preset is only about 10 ps short of half a period, and at fast the loop deck finds no operating point. The ripple figure is read over about a third of one 10 MHz ripple period, which is less than the specification asks (see signoff/pending). The fast buffer run does not finish within its 30 minutes, and the line, interpolator and buffer mismatch samples stop at their operating point or for their cost (see signoff/pending). The interval INL misses 1.3 ps at slow and fast.
+A dash is a figure that the run did not give. At slow the loop bench stops before the release, because band 0 at the preset is only about 10 ps short of half a period, and at fast the loop deck finds no operating point. The ripple figure is read over about a third of one 10 MHz ripple period, which is less than the specification asks (see signoff/pending). The fast buffer run does not finish within its 30 minutes. In the tap spacing mismatch run 5 of 16 line samples ran and read 40.6 to 47.1 ps against 4 ps, and the other 11 stop at the operating point or lose the line's edges. The interpolator and buffer mismatch samples stop for their cost (see signoff/pending). The tap spacing is read with the line set to exactly half a period by a vctrl source, and in lock the static phase error adds to the t4 to t5 interval. The model's bandwidth meets the 15 to 25 MHz row at typical 3 GHz, but the transistor loop settles faster, at 24 to 31 MHz, and the model has not yet been compared with the transistor loop (signoff/pending). The interval INL misses 1.3 ps at slow and fast.
 
 The circuits designed since the first loop (offset loops on every line stage, buffered samplers, a DC-coupled Gray tap select with the array's wire loads, a degenerated buffer with a duty loop, a new PFD and pump, vmon's window comparators) meet their rows on their own benches but are not in this design yet: merged, the top level finds no DC operating point (doc/failures.md). doc/design_review.rst gives each case with its result.
 

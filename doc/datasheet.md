@@ -13,6 +13,7 @@ Every figure here is from the schematics, simulated in ngspice by `signoff run s
 | logic supply vddl | 1.2 V +-5% |
 | temperature | -40 to 125 C |
 | reference current iref | 100 uA into the iref pin |
+| samplers' load on sclkp and sclkn | 300 um of wire (25 fF, 30 ohm, 25 fF) and 120 fF of samplers on each side, as the buffer and interpolator benches use |
 
 ## Ports
 
@@ -44,17 +45,20 @@ Figures from the schematics in the clean-clone CI run of commit c01adcf, except 
 | lowest frequency, band 7 at the bottom of the window | 2.0 GHz | 1.12 GHz | 0.80 GHz | 1.75 GHz | line |
 | smallest band overlap | 5% | 7.3% | 5.6% | 7.5% | line |
 | band kept by the search at 3 GHz / 2 GHz, its delay below half a period at the preset | | 2, 4.7 ps / 3, 30.9 ps | 0, 10.7 ps / 1, 36.7 ps | 3, 20.4 ps / 6, 20.6 ps | probe |
-| tap spacing error | 4 ps | 1.25 ps | 1.45 ps | 0.73 ps | line |
+| tap spacing error, line set to half a period by a vctrl source | 4 ps | 1.25 ps | 1.45 ps | 0.73 ps | line |
 | capacitance on vctrl | | 665 fF | 611 fF | 770 fF | line |
 | C0 to CK skew | | 3.6 ps | 6.1 ps | 2.4 ps | line |
 | samplers' decision against CK's crossing | | -5.0 ps | -6.9 ps | -3.6 ps | samp |
 | duty cycle at the samplers' load | 48 to 52% | 51.3% | 55.1% | - | buffer |
-| loop bandwidth at 3 GHz / 2 GHz | 8 to 50 MHz | 23.2 / 14.0 MHz | 23.4 / 19.5 MHz | 21.3 / 16.7 MHz | model |
+| loop bandwidth at 3 GHz / 2 GHz, not yet checked against the transistor loop | 8 to 50 MHz, 15 to 25 MHz at typ 3 GHz | 23.2 / 14.0 MHz | 23.4 / 19.5 MHz | 21.3 / 16.7 MHz | model |
+| loop bandwidth at 3 GHz, fitted to the transistor lock transient (design review L7) | 15 to 25 MHz at typ | 24 to 31 MHz | | | loop |
 | random jitter at 3 GHz / 2 GHz, 100 kHz to 1.5 GHz (estimate) | 0.5 ps rms | 0.67 / 0.78 ps | 1.05 / 1.13 ps | 0.47 / 0.54 ps | model |
 | cold start at 3 GHz / 2 GHz | 2 us | 0.76 / 1.12 us | 0.89 / 1.12 us | 0.76 / 1.12 us | model |
 | added jitter, 25 mV of 10 MHz ripple, read over about a third of a ripple period | 2 ps pk-pk | 0.29 ps | | | loop |
 
 The cold start counts the search's steps from reset to the release, the 32-cycle lock count and settling. At slow, 3 GHz the search keeps band 0 and reads it in a fourth step, so that start takes 0.13 us longer than at typ.
+
+The tap spacing is read with the line set to exactly half a period by a vctrl source. In lock the static phase error adds to the t4 to t5 interval. The model's bandwidth meets the 15 to 25 MHz row at typical 3 GHz, but the transistor loop settles at 24 to 31 MHz there (design review L7), and the model has not yet been compared with the transistor loop.
 
 ## Interpolator in both fill modes
 
@@ -71,4 +75,4 @@ The in-order rows are printed for comparison and gate nothing. In this design bo
 
 ## Not yet given
 
-The loop's figures at slow, fast and 2 GHz are not available: at slow 3 GHz band 0 at the preset is only about 10 ps short of half a period, so the 30 ps short release cannot be placed, and at fast and at 2 GHz the loop deck stops at its operating point or first time point. The mismatch figures of tap spacing, interpolator INL and duty cycle are not available, because this design has no offset loops and the interpolator and buffer samples are too slow to run in CI. The loop bandwidth at the low end of the window falls to 5.4 to 9.5 MHz in the model.
+The loop's figures at slow, fast and 2 GHz are not available: at slow 3 GHz band 0 at the preset is only about 10 ps short of half a period, so the 30 ps short release cannot be placed, at fast the loop deck finds no operating point, and at 2 GHz it stops 6.9 ns into the run with a time step too small. In the tap spacing mismatch run 5 of 16 samples ran and read 40.6 to 47.1 ps against 4 ps, and the other 11 stop at the operating point or lose the line's edges, because this design has no offset loops. The mismatch figures of interpolator INL and duty cycle are not available, because the interpolator and buffer samples are too slow to run in CI. The loop bandwidth at the low end of the window falls to 5.4 to 9.5 MHz in the model.
