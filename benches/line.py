@@ -138,16 +138,6 @@ def tap_times(wave, start):
     return sets
 
 
-def skew(wave, start):
-    t = wave["time"]
-    c0 = measure.crossings(t, wave["ref"], 0.0, "rise")
-    ck = measure.crossings(t, wave["ck"], 0.0, "rise")
-    c0 = c0[c0 > start]
-    if len(c0) == 0 or len(ck) == 0:
-        raise SimulationError("no C0 or CK edges for the skew")
-    return float(np.mean([ck[np.argmin(np.abs(ck - edge))] - edge for edge in c0]))
-
-
 # MAIN
 
 def main():
@@ -256,7 +246,7 @@ def main():
     print(f"vctrl_lock_v = {setting.vctrl:.4f}")
     print(f"band_lock = {setting.band}")
     print(f"lock_residual_ps = {final_residual * 1e12:.3f}")
-    print(f"ck_skew_ps = {skew(final, start) * 1e12:.3f}")
+    print(f"ck_skew_ps = {measure.mean_skew(final['time'], final['ref'], final['ck'], start) * 1e12:.3f}")
     print(f"cvctrl_ff = {cvctrl * 1e15:.2f}")
     print(f"window_hi_v = {high:.4f}")
     print(f"window_lo_v = {low:.4f}")

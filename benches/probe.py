@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from rawpi import bench, lineset, measure, search, spice  # noqa: E402
-from rawpi.top import CLOCK_COMMON, CLOCK_SWING, top_deck  # noqa: E402
+from rawpi.top import CLOCK_SWING, clock_source, top_deck  # noqa: E402
 
 RUN_TIME = 10e-9
 READ_TIME = 3e-9           # delays and sampler outputs are read over the last part of the run
@@ -36,13 +36,8 @@ WAVES = {
 
 def clock_lines(fin):
     """Forwarded clock through 50 ohm, started at its common level with no breakpoint."""
-    wave = f"{CLOCK_SWING / 2:.4f} * tanh({EDGE_SHARPNESS} * sin(2 * pi * {fin:.6e} * time)) / tanh({EDGE_SHARPNESS})"
-    return "\n".join([
-        f"bclkp srcp 0 v = {CLOCK_COMMON} + {wave}",
-        f"bclkn srcn 0 v = {CLOCK_COMMON} - {wave}",
-        "rsrcp srcp clkp 50",
-        "rsrcn srcn clkn 50",
-    ])
+    return clock_source(f"{CLOCK_SWING / 2:.4f} * tanh({EDGE_SHARPNESS} * sin(2 * pi * {fin:.6e} * time))"
+                        f" / tanh({EDGE_SHARPNESS})")
 
 
 def probe_deck(env, band):
@@ -89,15 +84,6 @@ def sampler_reading(t, outputs, vddl, start):
     return tuple(reading)
 
 
-def ck_skew(t, ref, ck, start):
-    """Mean time from each C0 rise to the nearest CK rise after start."""
-    reference = measure.crossings(t, ref, 0.0, "rise")
-    clock = measure.crossings(t, ck, 0.0, "rise")
-    clock = clock[clock > start]
-    _, skews = measure.phase_errors(reference, clock)
-    return float(np.mean(skews))
-
-
 def short_of_half_period(residual_by_band, band):
     """How far the band's line delay at the preset is below half a period, in s."""
     return -residual_by_band[band]
@@ -132,7 +118,7 @@ def main():
         residuals[band] = lineset.residual(wave, period, window - period, 3)
         reading = sampler_reading(t, [wave[f"q{index}"] for index in range(1, 5)], env["vddl"], window)
         print(f"band{band}_residual_ps = {residuals[band] * 1e12:.3f}")
-        print(f"band{band}_ck_skew_ps = {ck_skew(t, wave['ref'], wave['ck'], window) * 1e12:.3f}")
+        print(f"band{band}_ck_skew_ps = {measure.mean_skew(t, wave['ref'], wave['ck'], window) * 1e12:.3f}")
         print(f"band{band}_vctrl_v = {float(np.mean(wave['vctrl'][t >= window])):.4f}")
         print(f"band {band} reads q1 to q4 {' '.join(str(bit) for bit in reading)}")
         return reading

@@ -20,9 +20,13 @@ STEPS_PER_PERIOD = 50
 STEP_SCALES = ((1.0, ""), (0.93, ""), (0.87, ""))
 
 
+def stop_time(period):
+    return (SETTLE_PERIODS + SWEEP_PERIODS + 1) * period
+
+
 def deck(env):
     period = 1.0 / env["fin"]
-    stop = (SETTLE_PERIODS + SWEEP_PERIODS + 1) * period
+    stop = stop_time(period)
     step = period / STEPS_PER_PERIOD
     lead = FIRST - SETTLE_PERIODS * BEAT
     title, circuit = CIRCUIT.read_text().split("\n", 1)
@@ -63,8 +67,7 @@ def main():
 
     spice.run(deck(env), folder, "samp", retries=STEP_SCALES)
     wave = measure.read_wrdata(folder / "samp.dat", samp_post.WAVES)
-    stop = (SETTLE_PERIODS + SWEEP_PERIODS + 1) * period
-    if wave["time"][-1] < stop * 0.999:
+    if wave["time"][-1] < stop_time(period) * 0.999:
         raise spice.SimulationError(f"the run stopped at {wave['time'][-1]:.4g} s")
 
     figures = samp_post.figures(wave, env["vdd"], env["vddl"], SETTLE_PERIODS * period)

@@ -203,6 +203,19 @@ def edge_delays(t, source, target, edge="rise", level=0.0, start=None,
     return delays
 
 
+def mean_skew(t, reference, target, start=None):
+    """Mean time from each rising reference crossing after start to the nearest
+    rising target crossing, either side."""
+    references = crossings(t, reference, 0.0, "rise")
+    if start is not None:
+        references = references[references > start]
+    targets = crossings(t, target, 0.0, "rise")
+    if len(references) == 0 or len(targets) == 0:
+        raise ValueError("no reference or target edges for the skew")
+    nearest = targets[np.argmin(np.abs(targets[None, :] - references[:, None]), axis=1)]
+    return float(np.mean(nearest - references))
+
+
 def crossing_slope(t, v, span, level=0.0, start=None, stop=None, least=2):
     """Mean magnitude of dv/dt at the crossings of level in [start, stop).
 

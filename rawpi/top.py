@@ -33,20 +33,24 @@ def smooth_step(start, level, rise=SMOOTH_EDGE):
     return f"v = {level} * 0.5 * (1 + tanh((time - {start:.5e}) / {rise:.3e}))"
 
 
-def clock_lines(fin):
-    """Forwarded clock through 50 ohm: a sine with a third harmonic for steeper edges.
-
-    It starts at a peak, where its slope is zero, so the run can start from rest.
-    """
-    amplitude = CLOCK_SWING / 2 / (1 - 1 / 9)
-    wave = (f"{amplitude:.4f} * (cos(2 * pi * {fin:.6e} * time) "
-            f"- cos(6 * pi * {fin:.6e} * time) / 9)")
+def clock_source(wave):
+    """Differential B-sources of wave about CLOCK_COMMON, each behind 50 ohm onto clkp and clkn."""
     return "\n".join([
         f"bclkp srcp 0 v = {CLOCK_COMMON} + {wave}",
         f"bclkn srcn 0 v = {CLOCK_COMMON} - {wave}",
         "rsrcp srcp clkp 50",
         "rsrcn srcn clkn 50",
     ])
+
+
+def clock_lines(fin):
+    """Forwarded clock through 50 ohm: a sine with a third harmonic for steeper edges.
+
+    It starts at a peak, where its slope is zero, so the run can start from rest.
+    """
+    amplitude = CLOCK_SWING / 2 / (1 - 1 / 9)
+    return clock_source(f"{amplitude:.4f} * (cos(2 * pi * {fin:.6e} * time) "
+                        f"- cos(6 * pi * {fin:.6e} * time) / 9)")
 
 
 def top_deck(env, band, control, sources, clock, initial="", code=0):

@@ -318,3 +318,21 @@ def test_phase_errors_drops_edges_outside():
 def test_phase_errors_bad_input(reference, edges):
     with pytest.raises(ValueError):
         measure.phase_errors(np.array(reference), np.array(edges))
+
+
+def test_mean_skew_has_its_sign_and_size():
+    t = np.linspace(0, 10e-9, 2001)
+    ref = np.sin(2 * np.pi * 3e9 * t)
+    late = np.sin(2 * np.pi * 3e9 * (t - 4e-12))
+    early = np.sin(2 * np.pi * 3e9 * (t + 3e-12))
+    assert measure.mean_skew(t, ref, late, 2e-9) == pytest.approx(4e-12, abs=0.05e-12)
+    assert measure.mean_skew(t, ref, early, 2e-9) == pytest.approx(-3e-12, abs=0.05e-12)
+
+
+def test_mean_skew_without_edges_fails():
+    t = np.linspace(0, 10e-9, 2001)
+    ref = np.sin(2 * np.pi * 3e9 * t)
+    with pytest.raises(ValueError):
+        measure.mean_skew(t, ref, np.zeros_like(t) - 1.0, 2e-9)
+    with pytest.raises(ValueError):
+        measure.mean_skew(t, ref, ref, 11e-9)

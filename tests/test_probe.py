@@ -41,14 +41,6 @@ def test_a_sampler_that_toggles_or_hangs_fails():
         probe.sampler_reading(T, [rail(0)] * 4, VDDL, 11e-9)
 
 
-def test_ck_skew_has_its_sign_and_size():
-    ref = np.sin(2 * np.pi * 3e9 * T)
-    late = np.sin(2 * np.pi * 3e9 * (T - 4e-12))
-    early = np.sin(2 * np.pi * 3e9 * (T + 3e-12))
-    assert probe.ck_skew(T, ref, late, 2e-9) == pytest.approx(4e-12, abs=0.05e-12)
-    assert probe.ck_skew(T, ref, early, 2e-9) == pytest.approx(-3e-12, abs=0.05e-12)
-
-
 def test_short_of_half_period_is_the_residual_negated():
     assert probe.short_of_half_period({2: -4.5e-12, 1: -30e-12}, 2) == pytest.approx(4.5e-12)
     assert probe.short_of_half_period({2: 6e-12}, 2) == pytest.approx(-6e-12)

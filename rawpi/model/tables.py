@@ -131,12 +131,17 @@ def band_entry(band, rows):
     }
 
 
-def model_loop(folder):
-    """Loop figures from a model bench run's log."""
+def command_figures(folder, names):
+    """The named figures of a command bench run, from its command.log."""
     log = Path(folder) / "command.log"
     if not log.is_file():
         raise ParameterError(f"no command.log in {folder}")
-    values = figures(log.read_text(errors="replace"), list(MODEL_FIGURES), str(log))
+    return figures(log.read_text(errors="replace"), names, str(log))
+
+
+def model_loop(folder):
+    """Loop figures from a model bench run's log."""
+    values = command_figures(folder, list(MODEL_FIGURES))
     loop = {}
     for name, (key, scale) in MODEL_FIGURES.items():
         value = values[name] * scale
@@ -149,23 +154,16 @@ def model_loop(folder):
 
 def samp_decision(folder, corner):
     """The samplers' decision point against CK's rising crossing, from a samp bench run's log."""
-    folder = Path(folder)
     if corner_settings(folder)[0] != corner:
         raise ParameterError(f"samp run {folder} is not at {corner}")
-    log = folder / "command.log"
-    if not log.is_file():
-        raise ParameterError(f"no command.log in {folder}")
-    return figures(log.read_text(errors="replace"), ["offset_ps"], str(log))["offset_ps"] * 1e-12
+    return command_figures(folder, ["offset_ps"])["offset_ps"] * 1e-12
 
 
 def make_table(line_folder, samp_folder, model_folder=None):
     """The band table of one corner as a dict ready for JSON."""
     line_folder = Path(line_folder)
     corner, temperature, vdd = corner_settings(line_folder)
-    log = line_folder / "command.log"
-    if not log.is_file():
-        raise ParameterError(f"no command.log in {line_folder}")
-    line = figures(log.read_text(errors="replace"), ["window_hi_v", "window_lo_v", "ck_skew_ps"], str(log))
+    line = command_figures(line_folder, ["window_hi_v", "window_lo_v", "ck_skew_ps"])
     bands = read_tuning(line_folder / "tuning.csv")
 
     sources = [f"line bench run {line_folder}"]
