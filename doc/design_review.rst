@@ -75,7 +75,7 @@ Plan review
      - medium
      - Loop lock read from the waveforms; the logic flag judged by the logic bench; CPU budget per bench.
      - Each bench logs its CPU time; a whole signoff run timed on 8 cores.
-     - cpu_s in every bench; loop 959 CPU s at typ, line 452 to 552, interp 761 to 944, buffer 330 to 867, model 307 to 921 a run; the whole CI took 58 minutes on 8 cores with its loop bench stopping at once (README)
+     - cpu_s in every bench; loop 1074 CPU s at typ, line 392 to 484, interp 692 to 920, buffer 283 to 838, model 332 to 804 a run; the whole CI took 59 minutes on 8 cores (README)
    * - R11
      - The tuning budget was exactly 4.0:1 with no margin.
      - medium

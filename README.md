@@ -18,7 +18,7 @@ Rawpi is the receive-side clock of a die-to-die lane on IHP SG13G2. It locks a d
 
 ## Results
 
-Every figure below comes from the schematics, because no block is drawn yet, and from the clean-clone CI run of commit c01adcf, the last design change (`.ci/run`, `signoff run signoff/rawpi.toml -j 8`, empty HOME), unless the row says model. That run's loop bench stopped at its first line on an import slip, so the loop rows come from `signoff sim` loop runs of commit 606b6a4, the same design, at each corner. Model figures come from the phase-domain model fed by transistor measurements at the corner; its random jitter is an estimate from .noise sensitivities and device noise, never read from a noiseless transient. Rows that are not met, and every part not built, stand in signoff/pending with their reason.
+Every figure below comes from the schematics, because no block is drawn yet, and from the clean-clone CI run of commit e6cddd5 (`.ci/run`, `signoff run signoff/rawpi.toml -j 8`, empty HOME), unless the row says model. Later commits change no circuit or bench result. Model figures come from the phase-domain model fed by transistor measurements at the corner; its random jitter is an estimate from .noise sensitivities and device noise, never read from a noiseless transient. Rows that are not met, and every part not built, stand in signoff/pending with their reason.
 
 | row | limit | typ | slow | fast | run |
 | --- | --- | --- | --- | --- | --- |
@@ -48,21 +48,21 @@ The circuits designed since the first loop (offset loops on every line stage, bu
 
 ### CPU time
 
-That whole `.ci/run` took 3488 s (58 minutes) on 8 cores, against an aim of 30 minutes, with its loop bench stopping at once and its fast buffer run cut at 30 minutes. CPU seconds of each bench run, as the benches print them (cpu_s), from that run and, for the loop, from the `signoff sim` runs:
+That whole `.ci/run` took 3556 s (59 minutes) on 8 cores, against an aim of 30 minutes, with its fast buffer run cut at 30 minutes. CPU seconds of each bench run, as the benches print them (cpu_s), from that run:
 
 | bench | typ | slow | fast | other runs |
 | --- | --- | --- | --- | --- |
-| line | 530 | 452 | 552 | 5 of 16 mismatch samples ran to the end, 2666 s together; the others stop early |
-| interp | 761 | 906 | 944 | mismatch samples stop at once |
-| buffer | 867 | 330 | cut at 30 minutes | mismatch samples stop at once |
-| loop | 959 | stops before the release | stops at its operating point | ripple 969; 2 GHz stops at 6.9 ns, time step too small |
-| model | 391 | 486 | 777 | 3 GHz and 2 GHz at each corner, 307 to 921 each |
-| probe, 3 GHz / 2 GHz | 457 / 692 | 575 / 331 | 582 / 796 | |
-| pfdcp | 142 | 180 | 210 | |
-| rx, vref, vmon | 3 to 22 | 3 to 26 | 3 to 23 | |
-| logic | 44 (no corner) | | | |
+| line | 463 | 392 | 484 | 5 of 16 mismatch samples ran to the end, 2362 s together; the others stop early |
+| interp | 692 | 808 | 920 | mismatch samples stop at once |
+| buffer | 838 | 283 | cut at 30 minutes | mismatch samples stop at once |
+| loop | 1074 | stops before the release | stops at its operating point | ripple 1049; 2 GHz stops at 6.9 ns, time step too small |
+| model | 341 | 464 | 772 | 3 GHz and 2 GHz at each corner, 332 to 804 each |
+| probe, 3 GHz / 2 GHz | 388 / 555 | 465 / 279 | 492 / 658 | |
+| pfdcp | 142 | 142 | 194 | |
+| rx, vref, vmon | 3 to 20 | 4 to 24 | 4 to 26 | |
+| logic | 46 (no corner) | | | |
 
-The faults check (the logic fault and the loop capacitor fault, each rerunning its bench on a patched copy) took 289 s of wall time.
+The faults check (the logic fault and the loop capacitor fault, each rerunning its bench on a patched copy) took 309 s of wall time.
 
 The lock transient (doc/lock_transient.png) and the tuning curves (doc/tuning_curves.png) are made by `make plots`, and the phase noise by source (doc/phase_noise.png, model estimate) by `make noise`.
 

@@ -34,7 +34,7 @@ Every figure here is from the schematics, simulated in ngspice by `signoff run s
 
 ## Performance
 
-Figures from the schematics in the clean-clone CI run of commit c01adcf, except the loop rows, which come from `signoff sim` loop runs of commit 606b6a4 (the same design), the samplers' decision, which comes from `signoff sim` samp bench runs of commit 8e9c4df, and the model rows, which come from the phase-domain model fed by transistor measurements at each corner in that CI run. Random jitter is an estimate from .noise sensitivities and device noise.
+Figures from the schematics in the clean-clone CI run of commit e6cddd5, except the samplers' decision, which comes from `signoff sim` samp bench runs of commit 8e9c4df, and the model rows, which come from the phase-domain model fed by transistor measurements at each corner in that CI run. Random jitter is an estimate from .noise sensitivities and device noise.
 
 | figure | limit | typ | slow | fast | bench |
 | --- | --- | --- | --- | --- | --- |

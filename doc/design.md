@@ -61,7 +61,7 @@ The samp bench (benches/samp.py) walks a data edge through the clock edge in 1 p
 | clock to q | 0.64 ns | 0.94 ns | 0.47 ns |
 | power of one sampler | 3.0 mW | 2.0 mW | 4.4 mW |
 
-The decision, clock-to-q and power figures come from samp bench runs at each corner (signoff sim on commit 8e9c4df) and the skew from the line bench in the clean-clone CI run of commit c01adcf, all on the schematics. CI does not run the samp bench, because no row reads it. Because the instant lies just before C0's edge, a band whose delay at the preset is within about 1 ps of half a period reads long, and the search keeps the next shorter band, which the band overlap lets lock.
+The decision, clock-to-q and power figures come from samp bench runs at each corner (signoff sim on commit 8e9c4df) and the skew from the line bench in the clean-clone CI run of commit e6cddd5, all on the schematics. CI does not run the samp bench, because no row reads it. Because the instant lies just before C0's edge, a band whose delay at the preset is within about 1 ps of half a period reads long, and the search keeps the next shorter band, which the band overlap lets lock.
 
 ## Loop
 

@@ -48,6 +48,7 @@ The band search failed at the slow corner at 3.0 GHz and never released the loop
 - The benches missed it because the line, interpolator and loop benches pick the band from the line's measured delay, never from the samplers, and the plant's band tables took the decision at CK's edge, which had the wrong sign. The samp bench also stopped at its operating point.
 - Fix: faster clock followers (0.27 mA), a 0.28 mA master tail into 1.15 kohm, and a two-unit track switch keep the master tracking up to CK's crossing. The decision now falls 3.6 to 6.9 ps before CK's crossing, 0.8 to 1.4 ps before C0's edge. Each sampler draws about 1.4 mW more. The band tables take the decision point from a samp bench run at each corner.
 - With the mended samplers the tap spacing error rose from 0.72 to 1.25 ps at typ and from 0.80 to 1.45 ps at slow, the slow interval INL from 1.67 to 2.10 ps and the slow duty cycle from 54.1 to 55.1% (CI runs before and after). This fits the samplers' input load changing with their clock phase (first-loop review L6), now with a 0.28 mA master. It was not examined further.
+- The samp bench's deck stopped at its operating point, because an ideal 100 uA source fed vref's diode. The bench now runs as a command bench, feeds iref from 101 V through 1 Mohm as the line bench does, and starts its clock and data as sines at their mean.
 - A trial with 60 fF more on each CK output, which delays CK to 22 ps after C0, also made the slow probe read band 0 short. It was not kept, because it moves the instant with the corner's CK delay instead of removing the early decision.
 
 ## Sampler and output buffer
